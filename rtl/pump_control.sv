@@ -1,0 +1,123 @@
+// Window-code decoder for the current pump.
+// A comparator trip fires its pump through a combinational path, so the pump turns on within the
+// cycle in which the output leaves the window. A trip still present at a clock edge is held for at
+// least two more edges and until the synchronised comparator has cleared. The on-time is capped at
+// 32 cycles, the opposite pump stays off for 4 cycles after a release, and both pumps stay disarmed
+// until the output has been inside the window for 8 cycles (after reset, the cap or a VSEL change).
+`timescale 1ns / 1ps
+
+module pump_control (
+    input  logic clk,
+    input  logic en,
+    input  logic vsel,
+    input  logic above,
+    input  logic below,
+    output logic src_en,
+    output logic snk_en
+);
+
+  localparam int ARM_CYCLES = 8;
+  localparam int MIN_ON_CYCLES = 2;
+  localparam int MAX_ON_CYCLES = 32;
+  localparam int LOCKOUT_CYCLES = 4;
+
+  // reset: asserted by en at once, released through two flops
+  logic [1:0] reset_sync;
+  logic rst_n;
+
+  always_ff @(posedge clk or negedge en)
+    if (!en) reset_sync <= 2'b00;
+    else reset_sync <= {reset_sync[0], 1'b1};
+
+  assign rst_n = reset_sync[1];
+
+  // synchronisers for the asynchronous inputs
+  logic [1:0] above_sync, below_sync, vsel_sync;
+  logic vsel_last;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      above_sync <= '0;
+      below_sync <= '0;
+      vsel_sync  <= '0;
+      vsel_last  <= 1'b0;
+    end else begin
+      above_sync <= {above_sync[0], above};
+      below_sync <= {below_sync[0], below};
+      vsel_sync  <= {vsel_sync[0], vsel};
+      vsel_last  <= vsel_sync[1];
+    end
+
+  logic above_s, below_s, inside_s, vsel_changed;
+  assign above_s = above_sync[1];
+  assign below_s = below_sync[1];
+  assign inside_s = !above_s && !below_s;
+  assign vsel_changed = vsel_sync[1] != vsel_last;
+
+  // The window moves a few ns after VSEL does, before any register can see it, so a VSEL that
+  // differs from its synchronised copy blocks both pumps combinationally.
+  logic vsel_moving;
+  assign vsel_moving = vsel != vsel_sync[1];
+
+  // state
+  logic armed;
+  logic src_hold, snk_hold;
+  logic [$clog2(ARM_CYCLES+1)-1:0] inside_count;
+  logic [$clog2(MAX_ON_CYCLES+1)-1:0] on_count;
+  logic [$clog2(LOCKOUT_CYCLES+1)-1:0] src_lockout, snk_lockout;
+
+  // firing
+  logic src_fire, snk_fire;
+  assign src_fire = armed && !vsel_moving && src_lockout == 0 && (below || src_hold);
+  assign snk_fire = armed && !vsel_moving && snk_lockout == 0 && (above || snk_hold);
+
+  // Both asked at once (both comparators tripped, or one trips while the other pump is held)
+  // turns both off, so the two enables are never high together.
+  assign src_en = src_fire && !snk_fire;
+  assign snk_en = snk_fire && !src_fire;
+
+  logic pumping, capped, src_release, snk_release;
+  assign pumping = src_en || snk_en;
+  assign capped = pumping && on_count == MAX_ON_CYCLES - 1;
+  assign src_release = src_hold && on_count >= MIN_ON_CYCLES && !below_s && !capped;
+  assign snk_release = snk_hold && on_count >= MIN_ON_CYCLES && !above_s && !capped;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      armed        <= 1'b0;
+      inside_count <= '0;
+      src_hold     <= 1'b0;
+      snk_hold     <= 1'b0;
+      on_count     <= '0;
+      src_lockout  <= '0;
+      snk_lockout  <= '0;
+    end else begin
+      // arming
+      if (vsel_changed || capped || !inside_s) inside_count <= '0;
+      else if (inside_count != ARM_CYCLES) inside_count <= inside_count + 1'b1;
+
+      if (vsel_changed || capped) armed <= 1'b0;
+      else if (!armed && inside_s && inside_count == ARM_CYCLES - 1) armed <= 1'b1;
+
+      // hold and on-time
+      if (vsel_changed || capped || !armed) begin
+        src_hold <= 1'b0;
+        snk_hold <= 1'b0;
+        on_count <= '0;
+      end else begin
+        src_hold <= src_en && !src_release;
+        snk_hold <= snk_en && !snk_release;
+        on_count <= pumping && !src_release && !snk_release ? on_count + 1'b1 : '0;
+      end
+
+      // lockout of the opposite pump
+      if (src_hold && (src_release || capped || vsel_changed))
+        snk_lockout <= LOCKOUT_CYCLES[$bits(snk_lockout)-1:0];
+      else if (snk_lockout != 0) snk_lockout <= snk_lockout - 1'b1;
+
+      if (snk_hold && (snk_release || capped || vsel_changed))
+        src_lockout <= LOCKOUT_CYCLES[$bits(src_lockout)-1:0];
+      else if (src_lockout != 0) src_lockout <= src_lockout - 1'b1;
+    end
+
+endmodule

@@ -1,0 +1,166 @@
+// Directed test of pump_control's event table, with VSEL changes at random clock phase.
+`timescale 1ns / 1ps
+
+module pump_control_tb;
+
+  logic clk = 0, en, vsel = 1, above = 0, below = 0;
+  logic src_en, snk_en;
+  integer seed = 20261222;
+  integer passed = 0, failed = 0;
+
+  pump_control dut (.*);
+
+  always #5 clk = ~clk;
+
+  task automatic check(input bit condition, input string what);
+    if (condition) passed++;
+    else begin
+      failed++;
+      $display("FAIL at %0t ns: %s", $time, what);
+    end
+  endtask
+
+  // never both
+  always @(src_en or snk_en)
+    if (src_en === 1'b1 && snk_en === 1'b1) begin
+      failed++;
+      $display("FAIL at %0t ns: both enables high", $time);
+    end
+
+  task automatic cycles(input integer count);
+    repeat (count) @(posedge clk);
+  endtask
+
+  task automatic random_phase;
+    #(($unsigned($random(seed)) % 1000) / 100.0);
+  endtask
+
+  task automatic arm;
+    above = 0;
+    below = 0;
+    cycles(12);
+  endtask
+
+  integer on_cycles, i;
+  real start;
+
+  initial begin
+    // reset without a clock edge
+    #1 en = 0;
+    #1;
+    check(src_en === 1'b0 && snk_en === 1'b0, "enables low in reset");
+
+    en = 1;
+    below = 1;
+    cycles(6);
+    check(src_en === 1'b0, "no pump before the output has been inside the window");
+    arm();
+
+    // combinational fire, hold and release
+    random_phase();
+    below = 1;
+    #0.01;
+    check(src_en === 1'b1, "source fires within the cycle of BELOW");
+    cycles(1);
+    #1 below = 0;
+    #0.01;
+    check(src_en === 1'b1, "source held after BELOW cleared");
+    cycles(1);
+    #0.01;
+    check(src_en === 1'b1, "source held for at least two clock edges");
+    cycles(3);
+    #0.01;
+    check(src_en === 1'b0, "source released once BELOW cleared at a clock edge");
+
+    // lockout of the opposite pump
+    above = 1;
+    #0.01;
+    check(snk_en === 1'b0, "sink blocked right after a source release");
+    cycles(5);
+    #0.01;
+    check(snk_en === 1'b1, "sink fires after the lockout");
+    above = 0;
+    cycles(6);
+
+    // a trip that ends before any clock edge sees it gives a pulse as long as the trip
+    arm();
+    @(posedge clk);
+    #2 below = 1;
+    #0.01;
+    check(src_en === 1'b1, "source fires on a short trip");
+    #2 below = 0;
+    #0.01;
+    check(src_en === 1'b0, "a short trip is not held");
+    arm();
+
+    // both comparators at once
+    random_phase();
+    above = 1;
+    below = 1;
+    #0.01;
+    check(src_en === 1'b0 && snk_en === 1'b0, "both low with ABOVE and BELOW together");
+    above = 0;
+    below = 0;
+    cycles(6);
+    arm();
+
+    // on-time cap
+    below = 1;
+    on_cycles = 0;
+    for (i = 0; i < 40; i++) begin
+      @(posedge clk);
+      #0.01;
+      if (src_en) on_cycles++;
+    end
+    check(on_cycles >= 30 && on_cycles <= 32, $sformatf("on-time capped at 32 cycles (%0d)", on_cycles));
+    below = 0;
+    cycles(4);
+    below = 1;
+    #0.01;
+    check(src_en === 1'b0, "disarmed after the cap");
+    below = 0;
+    arm();
+
+    // VSEL changes at random clock phase, both ways
+    for (i = 0; i < 40; i++) begin
+      random_phase();
+      vsel = ~vsel;
+      #0.01;
+      check(src_en === 1'b0 && snk_en === 1'b0, "both blocked at once after VSEL moved");
+      // the moving window trips a comparator a few ns later
+      #4;
+      if (vsel) below = 1;
+      else above = 1;
+      #0.01;
+      check(src_en === 1'b0 && snk_en === 1'b0, "no pump while VSEL settles");
+      cycles(3);
+      #0.01;
+      check(src_en === 1'b0 && snk_en === 1'b0, "disarmed after a VSEL change");
+      above = 0;
+      below = 0;
+      cycles(2);
+      below = ($unsigned($random(seed)) % 2) == 1;
+      #0.01;
+      check(src_en === 1'b0, "still disarmed before 8 cycles inside the new window");
+      below = 0;
+      arm();
+      below = 1;
+      #0.01;
+      check(src_en === 1'b1, "armed again after 8 cycles inside");
+      below = 0;
+      cycles(8);
+    end
+
+    // enable low resets without a clock
+    below = 1;
+    #0.01;
+    start = $realtime;
+    en = 0;
+    #0.01;
+    check(src_en === 1'b0 && snk_en === 1'b0, "EN low clears both at once");
+
+    $display("pump_control: %0d passed, %0d failed", passed, failed);
+    $finish;
+  end
+
+endmodule
