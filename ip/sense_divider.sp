@@ -15,11 +15,11 @@ XRB3 bot2 bot3 AGND rppd w=1u l=38.5u b=0
 XRB4 bot3 AGND AGND rppd w=1u l=38.5u b=0
 
 * speed-up capacitors
-* The lower capacitor is smaller by the load on SENSE (two window comparator
-* gates, the soft-start switch and the route), so the two legs keep equal time
-* constants and a fast droop passes at the DC ratio.
-XCT VOUT_S SENSE cap_cmim w=36.5u l=36.5u ; 2.0 pF
-XCB SENSE AGND cap_cmim w=35.3u l=35.3u   ; 1.87 pF, 0.13 pF load allowance
+* The lower capacitor is smaller by the load on SENSE (two 80 um2 window
+* comparator gates, the soft-start switch and the route), so both legs keep
+* equal time constants and a fast droop passes at the DC ratio.
+XCT VOUT_S SENSE cap_cmim w=44.7u l=44.7u ; 3.0 pF, swamps the comparator kickback
+XCB SENSE AGND cap_cmim w=42u l=42u       ; 2.65 pF, 0.35 pF load allowance
 XCW SENSE AGND cparasitic c=30f
 
 .ends sense_divider

@@ -243,14 +243,14 @@ def main(argv=None):
             figures = load_step(waves, 1.0e-6, 2.2e-6, 3.4e-6) | stress(waves, 0.8e-6, 3.4e-6)
         elif args.bench == "steady_150":
             waves = read_waves(folder / "steady.txt")
-            figures = steady(waves, 1.0e-6, 1.5e-6, target) | stress(waves, 1.0e-6, 1.5e-6)
+            figures = steady(waves, 0.5e-6, 1.0e-6, target) | stress(waves, 0.5e-6, 1.0e-6)
         elif args.bench == "steady_200":
             waves = read_waves(folder / "steady.txt")
-            figures = steady(waves, 1.0e-6, 1.5e-6, target) | pump_fires(waves, 1.0e-6, 1.5e-6, 0.6) | stress(waves, 1.0e-6, 1.5e-6)
+            figures = steady(waves, 0.5e-6, 1.0e-6, target) | pump_fires(waves, 0.5e-6, 1.0e-6, 1.5) | stress(waves, 0.5e-6, 1.0e-6)
         elif args.bench == "quiescent":
             waves = read_waves(folder / "steady.txt")
-            figures = {"controller_ma": 1e3 * supply_current(waves, 1.0e-6, 1.5e-6, "avin")}
-            figures |= stress(waves, 1.0e-6, 1.5e-6)
+            figures = {"controller_ma": 1e3 * supply_current(waves, 0.5e-6, 1.0e-6, "avin")}
+            figures |= stress(waves, 0.5e-6, 1.0e-6)
         elif args.bench == "startup":
             figures = {}
             for run, name in (("startup.txt", "settle_ns"), ("prebias.txt", "prebias_settle_ns")):

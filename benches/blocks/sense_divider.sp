@@ -16,15 +16,21 @@ RLINE src vout_s 10
 
 XDUT vout_s sense 0 sense_divider
 
-* load: two window comparator input gates and the soft-start tracking switch (off)
-XLOADA da sense sa avin sg13_hv_pmos w=10u l=1u ng=2
-XLOADB db sense sb avin sg13_hv_pmos w=10u l=1u ng=2
-VSRC sa 0 1.7
-VSRCB sb 0 1.7
-VDRN da 0 0.3
-VDRNB db 0 0.3
+* load: the input pairs of the two window comparators (about 80 uA tails, other
+* input at the threshold) and the soft-start tracking switch, off
+XINA da sense tail_a avin sg13_hv_pmos w=80u l=1u ng=8
+XREFA ra thr tail_a avin sg13_hv_pmos w=80u l=1u ng=8
+RTA avin tail_a 24k
+XINB db sense tail_b avin sg13_hv_pmos w=80u l=1u ng=8
+XREFB rb thr tail_b avin sg13_hv_pmos w=80u l=1u ng=8
+RTB avin tail_b 24k
+VTHR thr 0 0.6
+VDA da 0 0.4
+VRA ra 0 0.4
+VDB db 0 0.4
+VRB rb 0 0.4
 XSW sense 0 vref 0 sg13_hv_nmos w=2u l=0.6u
-XCREF vref 0 cap_cmim w=36.5u l=36.5u
+VREFSS vref 0 0.6
 
 .save v(vout_s) v(sense)
 .tran 20p 250n

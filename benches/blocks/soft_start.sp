@@ -14,7 +14,7 @@ VAVIN avin 0 {vdd}
 VSET set_src 0 0.6
 RSET set_src vset 25k
 
-* SENSE from the sense divider (20k Thevenin); the output rises to 0.9 V while unbiased
+* SENSE from the sense divider (20k Thevenin), with the output at 0.9 V while unbiased
 VSENSE sense_src 0 pwl(0 0 1.4u 0 1.45u 0.45)
 RSENSE sense_src sense 20k
 
@@ -27,9 +27,9 @@ ROK ok_src bias_ok 100
 XDUT vset sense en_h bias_ok vref avin 0 soft_start
 
 * load: error amplifier input gate
-XLOAD ld vref ls avin sg13_hv_pmos w=40u l=1u ng=4
-VLS ls 0 1.6
-VLD ld 0 0.3
+XLOAD ld vref ls ls sg13_hv_pmos w=360u l=0.6u ng=36
+VLS ls 0 1.34
+VLD ld 0 0.5
 
 .save v(vref) v(sense) v(set_src) i(VAVIN)
 .tran 1n 2.2u

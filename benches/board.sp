@@ -1,0 +1,49 @@
+* peak-window board, package, filter and sources; the deck sets vsel, the load and the clock phase
+
+* 3.3 V input and its 1 uF board capacitor
+Vsupply vin_board 0 {vdd}
+Rsupply vin_board vin_cap 20m
+Cboard vin_cap vin_esr 1u
+Rboard_esr vin_esr 0 3m
+
+* three bondwires each for PVIN and PGND (0.3 nH, 15 mohm each), two for AVIN
+Lpvin vin_cap pvin_wire 0.1n
+Rpvin pvin_wire pvin_meter 5m
+Vpvin_meter pvin_meter PVIN 0
+Lpgnd PGND pgnd_wire 0.1n
+Rpgnd pgnd_wire 0 5m
+Lavin vin_cap avin_wire 2n
+Ravin avin_wire avin_meter 0.1
+Vavin_meter avin_meter AVIN 0
+
+* 1.2 V always-on logic rail
+Vvddl vddl_board 0 {vddl}
+Lvddl vddl_board vddl_wire 2n
+Rvddl vddl_wire vddl_meter 0.1
+Vvddl_meter vddl_meter VDDL 0
+
+* bandgap and control inputs through 100 ohm, 100 ps edges
+Vvbg vbg_source 0 1.2
+Rvbg vbg_source VBG 100
+Vclk clk_source 0 pulse(0 {vddl*clock_on} {clock_delay} 100p 100p 4.9n 10n)
+Rclk clk_source CLK 100
+Ven en_source 0 pwl(0 {vddl*en_start} {en_at} {vddl*en_start} {en_at+100p} {vddl})
+Ren en_source EN 100
+Vvsel vsel_source 0 {vddl*vsel}
+Rvsel vsel_source VSEL 100
+
+* the IP
+Xdut PVIN PGND AVIN 0 VDDL SW PUMP VOUT_S VBG CLK EN VSEL peak_window
+
+* output filter: two bondwires as 10 nH with a Q of 20 at 100 MHz, 100 nF with 10 mohm ESR
+Lout SW out_wire 10n ic={iout_start}
+Rout out_wire VOUT 0.314
+Cout VOUT out_esr 100n
+Rout_esr out_esr 0 10m
+Lpump PUMP VOUT 1n
+
+* sense line, with three injection tones for the loop-gain bench (zero elsewhere)
+Rsense VOUT VSENSE 0.2
+Vinject1 VSENSE inject1 sin(0 {inject} 3.125meg)
+Vinject2 inject1 inject2 sin(0 {inject} 6.25meg)
+Vinject3 inject2 VOUT_S sin(0 {inject} 12.5meg)

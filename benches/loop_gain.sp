@@ -1,0 +1,21 @@
+peak-window loop gain at 150 mA, 1.2 V setting, from three tones injected in series with VOUT_S
+.include models.sp
+.include ../ip/pump_control_cosim.sp
+.include ../ip/peak_window.sp
+.param vdd=3.3 vddl=1.2 vsel=1 clock_on=1 inject=4m en_start=1 en_at=0 clock_delay=10n
+.param iout_start=150m vout_start=1.2
+.param eao_start={vsel > 0.5 ? 1.15 : 1.08}
+.include board.sp
+.include operating_point.sp
+Iload VOUT 0 150m
+.option method=gear reltol=1e-4
+.tran 50p 1.64u
+.control
+run
+linearize v(VOUT_S) v(VSENSE)
+let vout_s = v(VOUT_S)
+let vsense = v(VSENSE)
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt vout_s vsense
+.endc

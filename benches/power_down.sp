@@ -1,0 +1,30 @@
+peak-window power-down current from PVIN, AVIN and VDDL, with CLK stopped and with CLK running
+.include models.sp
+.include ../build/pump_control_cells.sp
+.include ../ip/peak_window.sp
+.param vdd=3.3 vddl=1.2 vsel=1 inject=0 en_start=0 en_at=1 clock_delay=10n
+.param iout_start=0 vout_start=0 clock_on=1
+.include board.sp
+Iload VOUT 0 0
+.option method=gear reltol=1e-4
+.tran 50p 300n
+.control
+* CLK stopped low
+alterparam clock_on=0
+reset
+run
+meas tran i_pvin avg i(Vpvin_meter) from=200n to=300n
+meas tran i_avin avg i(Vavin_meter) from=200n to=300n
+meas tran i_vddl avg i(Vvddl_meter) from=200n to=300n
+let stopped = 1e6 * (abs(i_pvin) + abs(i_avin) + abs(i_vddl))
+echo "supply_ua = $&stopped"
+* CLK running at 100 MHz
+alterparam clock_on=1
+reset
+run
+meas tran i_pvin avg i(Vpvin_meter) from=200n to=300n
+meas tran i_avin avg i(Vavin_meter) from=200n to=300n
+meas tran i_vddl avg i(Vvddl_meter) from=200n to=300n
+let running = 1e6 * (abs(i_pvin) + abs(i_avin) + abs(i_vddl))
+echo "supply_clock_running_ua = $&running"
+.endc

@@ -1,0 +1,30 @@
+peak-window start-up at 20 mA: EN at 100 ns from an empty output, then again from a 0.6 V output
+.include models.sp
+.include ../ip/pump_control_cosim.sp
+.include ../ip/peak_window.sp
+.param vdd=3.3 vddl=1.2 vsel=1 clock_on=1 inject=0 en_start=0 en_at=100n clock_delay=10n
+.param iout_start=0 vout_start=0
+.include board.sp
+.ic v(VOUT)={vout_start}
+Iload VOUT 0 20m
+.option method=gear reltol=1e-4
+.tran 50p 2.6u
+.control
+run
+linearize v(VOUT) v(PVIN) v(PGND) v(SW) v(xdut.pg) v(xdut.ng)
+let vout = v(VOUT)
+let v_pvin = v(PVIN)
+let v_pgnd = v(PGND)
+let v_sw = v(SW)
+let v_pg = v(xdut.pg)
+let v_ng = v(xdut.ng)
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt vout v_pvin v_pgnd v_sw v_pg v_ng
+reset
+alterparam vout_start=0.6
+run
+linearize v(VOUT)
+let vout = v(VOUT)
+wrdata prebias.txt vout
+.endc

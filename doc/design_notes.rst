@@ -1,0 +1,118 @@
+Design notes
+============
+
+Each entry is a failure met while building the first cut: what was seen, why, and what was done.
+Figures come from the block benches at tt unless a corner is named.
+
+Power stage, driver and pump
+----------------------------
+
+Driver bench would not start
+   ngspice stopped with "timestep too small" at PVIN within femtoseconds. With ``uic`` the inner
+   nodes of cap_cmim (behind its 55 mohm) and of rppd start at 0 V while PVIN starts at 3.3 V. The
+   benches now start from an operating point instead of ``uic``.
+
+Fallback gate drawn as the wrong function
+   The fallback gate of the final stages had series NMOS and series PMOS. It is now a NOR of the
+   request and the delayed request.
+
+Low-side diode time on the falling edge
+   SW fell to -1.36 V and the body diode conducted for 0.21 ns. The NG pull-up was too weak while SW
+   slews at about 30 V/ns, and the Miller charge pulled NG to -0.34 V. The release PMOS pair was
+   widened from 1200 to 2000 um, which gives 0.146 ns. This is still above the 0.1 ns aim. Part of
+   the 0.3 V criterion is ordinary channel drop, since the low side sits at -0.19 V at 0.5 A.
+
+Final-stage crowbar
+   The pull-up and pull-down of each final stage shared one gate. The last taper stage is now split
+   and skewed. This saved only 5% of the drive charge, so most of the driver overhead is node
+   capacitance, not crowbar current.
+
+Tapers on PVIN
+   With the tapers on AVIN, their gate charge would add 2 to 3 mA to the controller current and
+   break the quiescent row. The whole taper chain runs from PVIN and counts as gate drive.
+
+Pump current overshoot (not fixed)
+   The source pump overshoots by 75% for about 1 ns after it is enabled. The mirror drain node,
+   about 10 pF at PVIN, empties into PUMP, and the gate-drain kick is about 0.09 V.
+
+Efficiency below 65% (attempt 1)
+   The power-stage bench gives a driver charge of 0.173 nC per cycle against 0.098 nC of switch gate
+   charge, and 466 / 288 mohm (tt) or 722 / 398 mohm (ss_hot) for the high and low side. From these,
+   switches with drive come to about 83 mW at both corners, and the efficiency to about 62%, by hand
+   from the bench figures. Re-sizing at the ss_hot optimum (about 7900 / 5150 um) saves only 1 mW.
+   What remains is the driver's own node charge and, beyond that, the bootstrapped NMOS high side.
+
+The loop from ramp to comparator
+--------------------------------
+
+Error amplifier GBW of 98 MHz
+   The input pair's bulk was at AVIN, and body effect raised its threshold to 1.11 V. The pair now
+   sits in its own well tied to the tail, is wider, and the tail carries 520 uA.
+
+Error amplifier bias points
+   The fold nodes sat at 0.79 V and the PMOS cascode bias at 1.16 V. Both bias diodes were resized.
+   A PMOS cascode then went into triode when the sinks were lengthened to 2 um, because one mirror
+   device was left at 1 um and doubled the cascode-bias current. Its length now matches.
+
+Error amplifier mirror pole near 200 MHz
+   The PMOS load mirror was 40 um by 1 um. It is now 10 um by 0.5 um.
+
+Error amplifier gain at 0.7 V output
+   Gain was only 50 dB at ss_hot, because fold nodes at 0.5 V squeezed the NMOS cascode. Wider sinks
+   and a lower cascode bias give 58.5 dB.
+
+Error amplifier offset
+   A 0.4 um input pair gave 3 mV sigma, because the kit's length mismatch dominates at short
+   lengths. A 0.6 um pair, 360 um wide, gives 1.16 mV in a 40-draw run at tt that is not part of
+   any bench.
+
+Ramp amplitude at ss_cold
+   A ramp current of (AVIN - VSG)/R gave a gain ratio of 4.74 at ss_cold, because VSG grows at slow,
+   cold corners and at 3.0 V. The current now comes from an OTA that holds an AVIN/2 tap across a
+   resistor. The first OTA had PMOS inputs, could not drive its follower high enough and regulated
+   185 mV low, which a bench tuned around it had hidden. It is now an NMOS-input OTA. A PMOS-source
+   version needed 0.5 to 5 pF of compensation and 0.2 to 0.5 us to start, so it was dropped.
+
+Ramp reset too slow
+   The ramp was still 70 mV above its floor at the end of the 1 ns reset. The reset switch is now
+   16 um with a stronger driver.
+
+Ramp one-shot current in power-down
+   The one-shot drew 54 uA with the clock running and EN_H low. EN_H now gates its first and last
+   gates.
+
+PWM comparator delay
+   The delay was 1.5 ns with alpha at 0.75, because the idle load node collapsed to 0.1 V between
+   ramps and its recovery dominated. Alpha of 0.5 with a 200 uA tail gives 1.03 ns.
+
+Sense divider lag
+   The lag was 1.6 ns once the real comparator load was attached. The capacitors were retuned to
+   3.0 and 2.65 pF. The lower one is matched to the present window comparator's input and must be
+   retuned if that input changes.
+
+Soft-start settling at ss_hot
+   With the amplifier's real gate on VREF, the soft-start took 1.0 us to settle at ss_hot. The
+   resistor was cut from 65 to 45 kohm, which gives 877 ns.
+
+Modulator gain spread (open)
+   The ramp slope rests on the product of rppd and cap_cmim, so the gain ratio spreads from 2.89
+   (ff_cold) to 4.43 (ss_hot) and the predicted crossover from 6.6 to 10.3 MHz. A switched-capacitor
+   or peak-regulated ramp would remove the spread.
+
+Pump control logic
+------------------
+
+Release decided before the synchroniser saw the trip
+   The directed logic test found the source pump released at the first edge after a trip, because
+   the release looked at the two-flop synchronised BELOW, which had not yet seen the trip. A pump now
+   releases only after two edges of hold, when the synchronised copy is valid.
+
+Short trips
+   A trip that ends before any clock edge sees it cannot set the hold register, so it gives a pump
+   pulse as long as the trip. This is kept, because a trip shorter than a cycle means the output is
+   already back inside the window. The directed test checks it.
+
+Directed test started unreset
+   The test held EN low from time zero, which gives no falling edge, so every register stayed
+   unknown. The test now drives EN from unknown to low. The reset test in Icarus, which fails on any
+   unknown output, is still to come.

@@ -1,0 +1,45 @@
+* peak-window controller: everything that decides, from AVIN, and the pump logic on VDDL
+.include bias.sp
+.include reference_ladder.sp
+.include window_comparator.sp
+.include window_adc.sp
+.include sense_divider.sp
+.include soft_start.sp
+.include error_amplifier.sp
+.include compensator.sp
+.include ramp_generator.sp
+.include pwm_comparator.sp
+.include level_up.sp
+.include level_down.sp
+
+.subckt controller VOUT_S VBG CLK EN VSEL CLK_H PWM EN_H BIAS_OK SRC_EN_H SNK_EN_H IB_PUMP AVIN AGND VDDL
+
+* CLK is gated by EN ahead of the shifter and the logic, so a running clock draws nothing in power-down
+Xclock_gate clk_gated CLK EN VDDL AGND sg13g2_and2_1
+
+* into the AVIN domain
+Xup_clk clk_gated CLK_H VDDL AVIN AGND level_up
+Xup_en EN EN_H VDDL AVIN AGND level_up
+Xup_vsel VSEL VSEL_H VDDL AVIN AGND level_up
+Xup_src src_en SRC_EN_H VDDL AVIN AGND level_up
+Xup_snk snk_en SNK_EN_H VDDL AVIN AGND level_up
+
+* bias
+Xbias EN_H BIAS_OK IB_EA IB_PWM IB_WIN_A IB_WIN_B IB_PUMP IB_RAMP AVIN AGND bias
+
+* window ADC and pump logic
+Xsense VOUT_S SENSE AGND sense_divider
+Xwindow VBG VSEL_H EN_H SENSE IB_WIN_A IB_WIN_B VSET ABOVE BELOW AVIN AGND window_adc
+Xdown_above ABOVE above AVIN VDDL AGND level_down
+Xdown_below BELOW below AVIN VDDL AGND level_down
+Xlogic clk_gated EN VSEL above below src_en snk_en VDDL AGND pump_control
+
+* voltage loop
+* The loop is released by BIAS_OK alone until the clock monitor adds its CLK_OK to this signal.
+Xsoft_start VSET SENSE EN_H BIAS_OK VREF AVIN AGND soft_start
+Xerror_amp VREF FB EAO IB_EA BIAS_OK AVIN AGND error_amplifier
+Xcompensator VOUT_S FB EAO AGND compensator
+Xramp CLK_H EN_H RAMP IB_RAMP AVIN AGND ramp_generator
+Xpwm RAMP EAO PWM IB_PWM EN_H AVIN AGND pwm_comparator
+
+.ends controller
