@@ -7,19 +7,25 @@ Cboard vin_cap vin_esr 1u
 Rboard_esr vin_esr 0 3m
 
 * three bondwires each for PVIN and PGND (0.3 nH, 15 mohm each), two for AVIN
-Lpvin vin_cap pvin_wire 0.1n
-Rpvin pvin_wire pvin_meter 5m
+* Each bondwire's skin-effect loss is modelled by a resistor across it, which also keeps the
+* simulator from ringing a lossless inductor at GHz.
+Rpvin vin_cap pvin_wire 5m
+Lpvin pvin_wire pvin_meter 0.1n
+Rpvin_loss pvin_wire pvin_meter 5
 Vpvin_meter pvin_meter PVIN 0
 Lpgnd PGND pgnd_wire 0.1n
+Rpgnd_loss PGND pgnd_wire 5
 Rpgnd pgnd_wire 0 5m
-Lavin vin_cap avin_wire 2n
-Ravin avin_wire avin_meter 0.1
+Ravin vin_cap avin_wire 0.1
+Lavin avin_wire avin_meter 2n
+Ravin_loss avin_wire avin_meter 50
 Vavin_meter avin_meter AVIN 0
 
 * 1.2 V always-on logic rail
 Vvddl vddl_board 0 {vddl}
-Lvddl vddl_board vddl_wire 2n
-Rvddl vddl_wire vddl_meter 0.1
+Rvddl vddl_board vddl_wire 0.1
+Lvddl vddl_wire vddl_meter 2n
+Rvddl_loss vddl_wire vddl_meter 50
 Vvddl_meter vddl_meter VDDL 0
 
 * bandgap and control inputs through 100 ohm, 100 ps edges
@@ -41,6 +47,7 @@ Rout out_wire VOUT 0.314
 Cout VOUT out_esr 100n
 Rout_esr out_esr 0 10m
 Lpump PUMP VOUT 1n
+Rpump_loss PUMP VOUT 20
 
 * sense line, with three injection tones for the loop-gain bench (zero elsewhere)
 Rsense VOUT VSENSE 0.2

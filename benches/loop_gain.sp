@@ -2,13 +2,15 @@ peak-window loop gain at 150 mA, 1.2 V setting, from three tones injected in ser
 .include models.sp
 .include ../ip/pump_control_cosim.sp
 .include ../ip/peak_window.sp
-.param vdd=3.3 vddl=1.2 vsel=1 clock_on=1 inject=4m en_start=1 en_at=0 clock_delay=10n
+.param vdd=3.3 vddl=1.2 vsel=1 clock_on=1 inject=4m en_start=1 en_at=1n clock_delay=10n
 .param iout_start=150m vout_start=1.2
 .param eao_start={vsel > 0.5 ? 1.15 : 1.08}
 .include board.sp
 .include operating_point.sp
 Iload VOUT 0 150m
-.option method=gear reltol=1e-4
+* Every node gets 10 Gohm to ground (0.3 nA), which lets the operating point of the enabled
+* converter converge; it is negligible against the currents measured here.
+.option method=gear reltol=1e-4 rshunt=1e10
 .tran 50p 1.64u
 .control
 run

@@ -1,4 +1,4 @@
-peak-window start-up at 20 mA: EN at 100 ns from an empty output, then again from a 0.6 V output
+peak-window start-up at 20 mA: EN at 100 ns, output from 0 V
 .include models.sp
 .include ../ip/pump_control_cosim.sp
 .include ../ip/peak_window.sp
@@ -7,8 +7,10 @@ peak-window start-up at 20 mA: EN at 100 ns from an empty output, then again fro
 .include board.sp
 .ic v(VOUT)={vout_start}
 Iload VOUT 0 20m
-.option method=gear reltol=1e-4
-.tran 50p 2.6u
+* Every node gets 10 Gohm to ground (0.3 nA), which lets the operating point of the enabled
+* converter converge; it is negligible against the currents measured here.
+.option method=gear reltol=1e-4 rshunt=1e10
+.tran 50p 2.4u
 .control
 run
 linearize v(VOUT) v(PVIN) v(PGND) v(SW) v(xdut.pg) v(xdut.ng)
@@ -21,10 +23,4 @@ let v_ng = v(xdut.ng)
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt vout v_pvin v_pgnd v_sw v_pg v_ng
-reset
-alterparam vout_start=0.6
-run
-linearize v(VOUT)
-let vout = v(VOUT)
-wrdata prebias.txt vout
 .endc

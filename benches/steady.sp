@@ -3,7 +3,9 @@
 .include operating_point.sp
 Iload VOUT load_return {iout}
 Vload_meter load_return 0 0
-.option method=gear reltol=1e-4
+* Every node gets 10 Gohm to ground (0.3 nA), which lets the operating point of the enabled
+* converter converge; it is negligible against the currents measured here.
+.option method=gear reltol=1e-4 rshunt=1e10
 .tran 50p 1.0u
 .control
 run

@@ -99,6 +99,46 @@ Modulator gain spread (open)
    (ff_cold) to 4.43 (ss_hot) and the predicted crossover from 6.6 to 10.3 MHz. A switched-capacitor
    or peak-regulated ramp would remove the spread.
 
+Window, reference, bias and shifters
+------------------------------------
+
+Window comparator as one cross-coupled stage
+   With a cross-coupled load at alpha of 1.07 the output did not switch at 10 mV overdrive, and
+   later needed more than 10 ns. The hv PMOS pair reaches a gm/I of only 6 to 10 per volt, and the
+   latch's collapsed node must swing about 0.5 V on a few microamps. The comparator is now a
+   cascoded preamplifier with rppd loads, a second stage, a mirror and two inverters. Its hysteresis
+   comes from a 0.55 uA sink that the output steers onto the losing preamplifier node, not from a
+   cross-coupled load.
+
+Window comparator bias and disable
+   The bias mirror was dead because its diode sat on an inner net, not on IB. The IB disable switch
+   was gated by the inverted enable and held IB at AVIN. A five-transistor second stage swung only
+   0.14 to 1.88 V, took 4 ns to slew, and opened a 160 uA reverse path when pulled up for disable,
+   so it was dropped.
+
+Window comparator offset
+   NMOS diode and cross-coupled loads set the mismatch at 2.0 mV sigma over 19 samples. rppd loads
+   bring it to 1.4 mV. About -1 mV of systematic offset came from unequal drain voltages in the
+   PMOS output mirror and was nulled by narrowing one side.
+
+Window comparator budget (open)
+   The comparator draws 174 uA against 150 uA, its rise delay at 10 mV overdrive is 2.60 ns against
+   2.5 ns (3.05 ns at ss_hot), and its offset is 1.4 mV sigma against about 1 mV. Each attempt traded
+   one of the three for another.
+
+BIAS_OK too early
+   BIAS_OK rose at 14.5 ns, during a 2.5 times current overshoot of the start-up. The start-up kick
+   is weaker and BIAS_OK also waits for a 60 ns timer.
+
+level_up rise
+   The rise took 0.8 ns because the weak latch PMOS pulled its node up. The output inverter is now
+   driven from the other latch node. At the slow corners the shifter still takes 0.8 to 1.0 ns.
+
+Block bench readings
+   The window ADC's BELOW hysteresis read 0.5 to 1 mV high at 1.0 V because the soft-start capacitor
+   was still moving VLO; the sweep now waits 2.5 us. The ladder's 1.5 uA "off current" was the
+   soft-start capacitor still charging and is now read later.
+
 Pump control logic
 ------------------
 

@@ -231,7 +231,7 @@ def print_figures(figures):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("bench", choices=["load_step", "steady_150", "steady_200", "startup", "quiescent", "loop_gain"])
+    parser.add_argument("bench", choices=["load_step", "steady_150", "steady_200", "startup", "startup_prebias", "quiescent", "loop_gain"])
     parser.add_argument("--folder", default=".", help="where the deck wrote its files")
     parser.add_argument("--vsel", type=float, default=1, help="1 for the 1.2 V setting, 0 for 1.0 V")
     args = parser.parse_args(argv)
@@ -252,17 +252,17 @@ def main(argv=None):
             figures = {"controller_ma": 1e3 * supply_current(waves, 0.5e-6, 1.0e-6, "avin")}
             figures |= stress(waves, 0.5e-6, 1.0e-6)
         elif args.bench == "startup":
-            figures = {}
-            for run, name in (("startup.txt", "settle_ns"), ("prebias.txt", "prebias_settle_ns")):
-                waves = read_waves(folder / run)
-                time = waves.get("time")
-                figures[name], final = settle(waves, 100e-9, float(time[-1]) if time is not None else 0.0)
-                if run == "prebias.txt":
-                    enabled = window(waves["time"], 100e-9, float(waves["time"][-1]))
-                    figures["prebias_dip_mv"] = 1e3 * (0.6 - float(waves["vout"][enabled].min()))
-                else:
-                    figures["startup_final_v"] = final
-                    figures |= stress(waves, 100e-9, float(waves["time"][-1]))
+            waves = read_waves(folder / "startup.txt")
+            stop = float(waves["time"][-1])
+            figures = dict(zip(("settle_ns", "startup_final_v"), settle(waves, 100e-9, stop)))
+            figures |= stress(waves, 100e-9, stop)
+        elif args.bench == "startup_prebias":
+            waves = read_waves(folder / "prebias.txt")
+            stop = float(waves["time"][-1])
+            figures = dict(zip(("prebias_settle_ns", "prebias_final_v"), settle(waves, 100e-9, stop)))
+            enabled = window(waves["time"], 100e-9, stop)
+            figures["prebias_dip_mv"] = 1e3 * (0.6 - float(waves["vout"][enabled].min()))
+            figures |= stress(waves, 100e-9, stop)
         else:
             waves = read_waves(folder / "loop_gain.txt")
             figures = loop_gain(waves, (3.125e6, 6.25e6, 12.5e6), 1.0e-6, 1.64e-6)

@@ -89,5 +89,12 @@ let qg_ls_nc = qg_gate_ls_nc*qdrv_nc/(qg_gate_hs_nc + qg_gate_ls_nc)
 let drive_mw = (qdrv_nc*vpin + qav_nc*vavin)*1e-9*100e6*1000
 let driver_avin_ua = qav_nc*1e-9*100e6*1e6
 print qg_gate_hs_nc qg_gate_ls_nc qg_hs_nc qg_ls_nc drive_mw driver_avin_ua
+
+* switch loss at 150 mA, 1.2 V out: conduction with the 10 nH ripple, plus drive
+let duty = 1.2/vpin
+let ripple_a = (vpin - 1.2)*duty
+let irms2 = 0.15*0.15 + ripple_a*ripple_a/12
+let switch_loss_mw = irms2*(ron_hs_mohm*duty + ron_ls_mohm*(1 - duty)) + drive_mw
+print switch_loss_mw
 .endc
 .end
