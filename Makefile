@@ -25,8 +25,10 @@ build/pump_control_cells.sp: build/pump_control.v scripts/verilog_to_spice.py
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# The converter runs are single-threaded and most capped runs end within a minute, so two workers
+# more than there are cores keep the long runs going side by side.
 signoff: logic
-	signoff run signoff/peak_window.toml
+	signoff run signoff/peak_window.toml -j $$(( $$(nproc) + 2 ))
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

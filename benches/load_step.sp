@@ -10,9 +10,10 @@ peak-window load step, 20 to 200 mA at 1.0 us and back at 2.2 us, 1.2 V setting
 Iload VOUT 0 pwl(0 20m 1u 20m 1.01u 200m 2.2u 200m 2.21u 20m)
 * Every node gets 10 Gohm to ground (0.3 nA), which lets the operating point of the enabled
 * converter converge; it is negligible against the currents measured here.
-.option method=gear reltol=1e-4 rshunt=1e10
+.option method=gear reltol=1e-4 rshunt=1e10 itl4=50
 .tran 50p 3.4u
 .control
+save v(VOUT) v(PVIN) v(PGND) v(SW) v(xdut.pg) v(xdut.ng)
 run
 linearize v(VOUT) v(PVIN) v(PGND) v(SW) v(xdut.pg) v(xdut.ng)
 let vout = v(VOUT)

@@ -10,9 +10,10 @@ peak-window loop gain at 150 mA, 1.2 V setting, from three tones injected in ser
 Iload VOUT 0 150m
 * Every node gets 10 Gohm to ground (0.3 nA), which lets the operating point of the enabled
 * converter converge; it is negligible against the currents measured here.
-.option method=gear reltol=1e-4 rshunt=1e10
-.tran 50p 1.64u
+.option method=gear reltol=1e-4 rshunt=1e10 itl4=50
+.tran 50p 0.94u
 .control
+save v(VOUT_S) v(VSENSE)
 run
 linearize v(VOUT_S) v(VSENSE)
 let vout_s = v(VOUT_S)

@@ -4,23 +4,4 @@ peak-window start-up at 20 mA: EN at 100 ns, output from 0 V
 .include ../ip/peak_window.sp
 .param vdd=3.3 vddl=1.2 vsel=1 clock_on=1 inject=0 en_start=0 en_at=100n clock_delay=10n
 .param iout_start=0 vout_start=0
-.include board.sp
-.ic v(VOUT)={vout_start}
-Iload VOUT 0 20m
-* Every node gets 10 Gohm to ground (0.3 nA), which lets the operating point of the enabled
-* converter converge; it is negligible against the currents measured here.
-.option method=gear reltol=1e-4 rshunt=1e10
-.tran 50p 2.4u
-.control
-run
-linearize v(VOUT) v(PVIN) v(PGND) v(SW) v(xdut.pg) v(xdut.ng)
-let vout = v(VOUT)
-let v_pvin = v(PVIN)
-let v_pgnd = v(PGND)
-let v_sw = v(SW)
-let v_pg = v(xdut.pg)
-let v_ng = v(xdut.ng)
-set wr_singlescale
-set wr_vecnames
-wrdata startup.txt vout v_pvin v_pgnd v_sw v_pg v_ng
-.endc
+.include start.sp

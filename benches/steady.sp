@@ -5,9 +5,10 @@ Iload VOUT load_return {iout}
 Vload_meter load_return 0 0
 * Every node gets 10 Gohm to ground (0.3 nA), which lets the operating point of the enabled
 * converter converge; it is negligible against the currents measured here.
-.option method=gear reltol=1e-4 rshunt=1e10
+.option method=gear reltol=1e-4 rshunt=1e10 itl4=50
 .tran 50p 1.0u
 .control
+save v(VOUT) v(PVIN) v(PGND) v(SW) v(xdut.pg) v(xdut.ng) v(AVIN) v(VDDL) vpvin_meter#branch vavin_meter#branch vvddl_meter#branch v(xdut.src_en_h) v(xdut.snk_en_h) vload_meter#branch
 run
 linearize v(VOUT) v(PVIN) v(PGND) v(SW) v(xdut.pg) v(xdut.ng) v(AVIN) v(VDDL) i(Vpvin_meter) i(Vavin_meter) i(Vvddl_meter) v(xdut.src_en_h) v(xdut.snk_en_h) i(Vload_meter)
 let vout = v(VOUT)

@@ -48,7 +48,8 @@ waits for a part that is not built yet, and the part stands in signoff/pending.
      - serious
      - BIAS_OK holds both switches off and the soft-start tracking SENSE. The low side stays off
        until the first high-side pulse.
-     - Startup bench's second run from 0.6 V, at both settings (here); bias start-up row (here).
+     - Pre-biased start-up bench from 0.6 V at both settings (here, capped in CI); bias start-up row
+       (here).
    * - R6
      - A ramp reset to ground asks the error amplifier for 0.12 to 0.37 V, below its range.
      - serious
@@ -96,7 +97,7 @@ waits for a part that is not built yet, and the part stands in signoff/pending.
      - Both load steps fall at the same clock phase, so a bad phase can go unseen.
      - moderate
      - The load-step bench takes a clock phase parameter.
-     - Steps at 0, 2.5, 5 and 7.5 ns of phase (see signoff/pending).
+     - Steps at 0, 2.5, 5 and 7.5 ns of phase (to come; the load step runs at phase 0).
    * - R14
      - With EN low and the clock running, the CLK shifter and the logic keep switching and draw tens
        of microamps.

@@ -257,7 +257,7 @@ def main(argv=None):
             figures = dict(zip(("settle_ns", "startup_final_v"), settle(waves, 100e-9, stop)))
             figures |= stress(waves, 100e-9, stop)
         elif args.bench == "startup_prebias":
-            waves = read_waves(folder / "prebias.txt")
+            waves = read_waves(folder / "startup.txt")
             stop = float(waves["time"][-1])
             figures = dict(zip(("prebias_settle_ns", "prebias_final_v"), settle(waves, 100e-9, stop)))
             enabled = window(waves["time"], 100e-9, stop)
@@ -265,7 +265,7 @@ def main(argv=None):
             figures |= stress(waves, 100e-9, stop)
         else:
             waves = read_waves(folder / "loop_gain.txt")
-            figures = loop_gain(waves, (3.125e6, 6.25e6, 12.5e6), 1.0e-6, 1.64e-6)
+            figures = loop_gain(waves, (3.125e6, 6.25e6, 12.5e6), 0.3e-6, 0.94e-6)
         print_figures(figures)
     except BadInput as error:
         print(f"figures: {error}", file=sys.stderr)
