@@ -13,12 +13,17 @@ Iload VOUT 0 150m
 .option method=gear reltol=1e-4 rshunt=1e10 itl4=50
 .tran 50p 0.94u
 .control
-save v(VOUT_S) v(VSENSE)
+save v(VOUT_S) v(VSENSE) v(PVIN) v(PGND) v(SW) v(xdut.pg) v(xdut.ng)
 run
-linearize v(VOUT_S) v(VSENSE)
+linearize v(VOUT_S) v(VSENSE) v(PVIN) v(PGND) v(SW) v(xdut.pg) v(xdut.ng)
 let vout_s = v(VOUT_S)
 let vsense = v(VSENSE)
+let v_pvin = v(PVIN)
+let v_pgnd = v(PGND)
+let v_sw = v(SW)
+let v_pg = v(xdut.pg)
+let v_ng = v(xdut.ng)
 set wr_singlescale
 set wr_vecnames
-wrdata loop_gain.txt vout_s vsense
+wrdata loop_gain.txt vout_s vsense v_pvin v_pgnd v_sw v_pg v_ng
 .endc

@@ -243,9 +243,11 @@ def main(argv=None):
             figures = load_step(waves, 1.0e-6, 2.2e-6, 3.4e-6) | stress(waves, 0.8e-6, 3.4e-6)
         elif args.bench == "steady_150":
             waves = read_waves(folder / "steady.txt")
+            target = float(need(waves, "target")[0][0])
             figures = steady(waves, 0.5e-6, 1.0e-6, target) | stress(waves, 0.5e-6, 1.0e-6)
         elif args.bench == "steady_200":
             waves = read_waves(folder / "steady.txt")
+            target = float(need(waves, "target")[0][0])
             figures = steady(waves, 0.5e-6, 1.0e-6, target) | pump_fires(waves, 0.5e-6, 1.0e-6, 1.5) | stress(waves, 0.5e-6, 1.0e-6)
         elif args.bench == "quiescent":
             waves = read_waves(folder / "steady.txt")
@@ -265,7 +267,7 @@ def main(argv=None):
             figures |= stress(waves, 100e-9, stop)
         else:
             waves = read_waves(folder / "loop_gain.txt")
-            figures = loop_gain(waves, (3.125e6, 6.25e6, 12.5e6), 0.3e-6, 0.94e-6)
+            figures = loop_gain(waves, (3.125e6, 6.25e6, 12.5e6), 0.3e-6, 0.94e-6) | stress(waves, 0.3e-6, 0.94e-6)
         print_figures(figures)
     except BadInput as error:
         print(f"figures: {error}", file=sys.stderr)
