@@ -243,11 +243,9 @@ def main(argv=None):
             figures = load_step(waves, 1.0e-6, 2.2e-6, 3.4e-6) | stress(waves, 0.8e-6, 3.4e-6)
         elif args.bench == "steady_150":
             waves = read_waves(folder / "steady.txt")
-            target = float(need(waves, "target")[0][0])
             figures = steady(waves, 0.5e-6, 1.0e-6, target) | stress(waves, 0.5e-6, 1.0e-6)
         elif args.bench == "steady_200":
             waves = read_waves(folder / "steady.txt")
-            target = float(need(waves, "target")[0][0])
             figures = steady(waves, 0.5e-6, 1.0e-6, target) | pump_fires(waves, 0.5e-6, 1.0e-6, 1.5) | stress(waves, 0.5e-6, 1.0e-6)
         elif args.bench == "quiescent":
             waves = read_waves(folder / "steady.txt")
