@@ -156,3 +156,41 @@ Directed test started unreset
    The test held EN low from time zero, which gives no falling edge, so every register stayed
    unknown. The test now drives EN from unknown to low. The reset test in Icarus, which fails on any
    unknown output, is still to come.
+
+Converter integration
+---------------------
+
+AVIN and VDDL ringing at GHz
+   The first converter runs took about 2,400 time points per 10 ns cycle. The AVIN and VDDL pins
+   reach the die through 2 nH and had only junction capacitance on the die, so every current step
+   rang at a few GHz. Damped decoupling (2 x 100 pF behind about 4 ohm on AVIN, 100 pF on VDDL) cut
+   the time points to about 530 per cycle and the run time by 2.4 times.
+
+Time step too small at the PVIN bondwire
+   The first hard-switched turn-on stopped the run at a node between the 0.1 nH PVIN bondwire and its
+   5 mohm. Each bondwire now has its skin-effect loss as a resistor across it, which damps the
+   lossless inductor.
+
+Operating point of the enabled converter
+   The operating point with EN high failed to converge once the bondwire loss was added, and
+   ngspice's transient fallback failed too. A 10 Gohm shunt from every node to ground (0.3 nA) lets
+   it converge; the converter benches set it, the power-down bench does not.
+
+Converter runs out of memory
+   Four of eight parallel converter runs were killed by the kernel: without a save list every node
+   was kept, about 4.8 GB per 1 us run. The decks now save only the vectors that the figures use.
+
+Slow-corner convergence in the driver (open)
+   At ss_hot and ss_cold the steady run stops with a time step too small at the SW-released
+   pull-down of the high-side final stage, 36 to 275 ns into the run. The pre-biased start at tt
+   stops the same way at 444 ns, at the same stage. Raising the iteration limit per time point did
+   not move it. Not resolved.
+
+Efficiency below 65% (attempt 1, measured)
+   The first converter run gives 54.4% at tt and 1.2 V, 150 mA: 331 mW in for 180 mW out. The power
+   stage with its driver is the largest loss (83 mW by its block bench), with the filter at about
+   22 mW and the controller at 6.6 mW.
+
+Controller current at the limit
+   The AVIN current while regulating 150 mA is 2.0007 mA against 2 mA. The driver's latch,
+   blanking and dead-time logic take 0.40 mA of it, against a 0.2 mA share in the budget.
