@@ -36,7 +36,7 @@ test: unit signoff
 
 # the typical load step and its figures
 load-step: logic
-	signoff sim signoff/peak_window.toml load_step --corner tt
+	signoff sim sim/by_hand.toml load_step --corner tt --out build/signoff/load_step_tt
 
 # every block bench at the typical corner, by hand, in build/blocks
 blocks:

@@ -91,7 +91,9 @@ bash .ci/run        # installs the Python packages, runs the tests and the whole
 ```
 
 `.ci/run` calls the test command, `make test`, which runs the unit tests of the measurement scripts
-and the logic, and then `signoff run signoff/peak_window.toml`.
+and the logic, and then `signoff run signoff/peak_window.toml`. `make load-step` uses
+`sim/by_hand.toml`, the same configuration with the CI caps on the long converter benches lifted,
+so expect it to take about 2.5 hours on one thread.
 
 ## Sign-off
 
@@ -114,6 +116,7 @@ project's own rows.
 | `tests/` | Tests of the measurement scripts and the logic |
 | `doc/` | Design review and design notes |
 | `signoff/` | Sign-off configuration, locked limits and the open items |
+| `sim/` | ngspice start-up file and the by-hand configuration |
 
 ## Run time
 
