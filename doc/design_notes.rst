@@ -182,7 +182,8 @@ Converter runs out of memory
 
 Slow-corner convergence in the driver (open)
    At ss_hot and ss_cold the steady run stops with a time step too small at the SW-released
-   pull-down of the high-side final stage, 36 to 275 ns into the run. The pre-biased start at tt
+   pull-down of the high-side final stage, 36 to 275 ns into the run, and at ss_hot with the 1.0 V
+   setting the operating point itself fails. The pre-biased start at tt
    stops the same way at 444 ns, at the same stage. Raising the iteration limit per time point did
    not move it. Not resolved.
 

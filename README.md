@@ -44,19 +44,19 @@ last column. A dash means no figure yet, with the reason in the notes below the 
 | Row | Limit | Typical figure | Run |
 |---|---|---|---|
 | Regulation at 150 mA, 1.2 V (regulation_typical, regulation) | ±1% (±2% over corners) | +0.08% (1.201 V) | A |
-| Regulation at 150 mA, 1.0 V | ±1% (±2% over corners) | — (1) | CI |
+| Regulation at 150 mA, 1.0 V | ±1% (±2% over corners) | +0.10% (1.001 V); efficiency there 51.4% | CI |
 | Efficiency at 150 mA, 1.2 V | at least 65% (72% stretch) | 54.4%, unmet | A |
-| Peak deviation, 20 to 200 mA and back | at most 50 mV (35 mV stretch) | — (2) | |
-| Recovery to 12 mV | at most 800 ns | — (2) | |
-| Ripple at 200 mA, with mismatch | at most 25 mV | — (2); 12.6 mV at 150 mA | A |
-| Pump pulses at a steady 200 mA | 0 | — (2); 0 at 150 mA | A |
-| Start-up to 2%, 20 mA, both settings | at most 2 us | — (2) | |
+| Peak deviation, 20 to 200 mA and back | at most 50 mV (35 mV stretch) | — (1) | |
+| Recovery to 12 mV | at most 800 ns | — (1) | |
+| Ripple at 200 mA, with mismatch | at most 25 mV | — (1); 12.6 mV at 150 mA | A |
+| Pump pulses at a steady 200 mA | 0 | — (1); 0 at 150 mA | A |
+| Start-up to 2%, 20 mA, both settings | at most 2 us | — (1) | |
 | Controller current from AVIN | at most 2 mA | 2.0007 mA, unmet | A |
-| Power-down current, 85 C | at most 2 uA | 0.226 uA (0.225 uA with CLK running) | B |
-| Phase margin | at least 45 deg | — (2); 60 deg predicted from the block benches | C |
+| Power-down current, 85 C | at most 2 uA | 0.226 uA (0.225 uA with CLK running); 1.37 uA at ff | B, CI |
+| Phase margin | at least 45 deg | — (1); 60 deg predicted from the block benches | C |
 | Bias start-up | at most 200 ns | 56.8 ns | B |
-| Model agreement | at most 10 mV | — (3) | |
-| Logic bench, reset test, slack, routing | 0 failures, 0 unknown, slack at least 0, 0 violations | — (3) | |
+| Model agreement | at most 10 mV | — (2) | |
+| Logic bench, reset test, slack, routing | 0 failures, 0 unknown, slack at least 0, 0 violations | — (2) | |
 
 Runs, all on 2026-12-22, from the schematic netlists at tt:
 
@@ -66,19 +66,20 @@ Runs, all on 2026-12-22, from the schematic netlists at tt:
 - B: `signoff sim signoff/peak_window.toml power_down bias_startup --corner tt`.
 - C: the compensator block bench, which multiplies the simulated amplifier and compensator by a
   written plant model with 3 ns of delay; it is a prediction, not the converter's loop gain.
-- CI: the 1.0 V setting is measured by the CI run, whose figures land in
-  `build/signoff/peak_window/report.json` and `spec/table.md`.
+- CI: `bash .ci/run` on a clean clone of commit a405057, the same run that the run-time section
+  quotes; its figures land in `build/signoff/peak_window/report.json` and `spec/table.md`. At
+  ff_cold it gives +0.06% and +0.05% at 1.2 V and 1.0 V, with 49.3% efficiency at 1.2 V; at ss_hot
+  and ss_cold the steady runs stop with a time step too small in the driver.
 
 Notes:
 
-1. The 1.0 V run was not completed by hand in this delivery; CI runs it at every corner.
-2. A transistor-level converter run costs about 2.6 s of CPU per simulated ns, so the 3.4 us load
+1. A transistor-level converter run costs about 2.6 s of CPU per simulated ns, so the 3.4 us load
    step takes about 2.5 hours on one thread. CI caps the long benches (load_step, steady_200,
    startup, startup_prebias, loop_gain) so that the whole run fits in CI's time; those rows stand in
    `signoff/pending`. Their by-hand runs did not finish in this delivery: the first attempts ran out
    of memory because every node was saved, and the pre-biased start stopped at 444 ns with a time
    step too small in the driver.
-3. Not built yet; see `signoff/pending`.
+2. Not built yet; see `signoff/pending`.
 
 ## Getting started
 
