@@ -124,4 +124,8 @@ project's own rows.
 One converter run of the steady_150 bench (1 us simulated, about 500 transistors and the logic in
 Icarus) took 44 minutes on one thread at tt on 2026-12-22, with seven other runs on the 8-core
 machine, which is 2.6 s per simulated ns and above the 5-minute aim. The whole CI run's wall time is
-printed at its end by `.ci/run` (`CI wall time`).
+printed at its end by `.ci/run` (`CI wall time`). The clean-clone run of commit a405057 on
+2026-12-22 took 54 minutes of wall time on the 8-core machine, above the 40-minute aim, most of it
+in the twelve steady_150 runs and the quiescent run; the capped benches time out within a minute
+each. That run ended SIGNOFF FAIL only because the regulation row, which gives no figure at the slow
+corners, was not yet among the open items; the next commit lists it.
