@@ -73,7 +73,8 @@ waits for a part that is not built yet, and the part stands in signoff/pending.
      - moderate
      - Everything that decides runs from AVIN. PVIN feeds only the driver stages, switches, pump
        output devices and decoupling.
-     - Quiescent row, and the supply pins of each block in its netlist (here).
+     - Quiescent row (here). The supply pins are in each block's port list; a check of them in
+       the netlist is to come.
    * - R10
      - The rise budget ignored the ripple and reached 54 mV at ss_cold.
      - moderate
