@@ -161,7 +161,7 @@ def pump_fires(waves, start, stop, threshold):
 
 
 def supply_current(waves, start, stop, name):
-    """Average current of one supply pin, in mA, with the sign of current drawn from the supply."""
+    """Average current into one supply pin, in A."""
     time, amps = need(waves, "time", f"i_{name}")
     return mean(time, amps, start, stop)
 
