@@ -6,7 +6,7 @@ Rsupply vin_board vin_cap 20m
 Cboard vin_cap vin_esr 1u
 Rboard_esr vin_esr 0 3m
 
-* three bondwires each for PVIN and PGND (0.3 nH, 15 mohm each), two for AVIN
+* three bondwires each for PVIN and PGND (0.3 nH, 15 mohm each); AVIN through 2 nH and 0.1 ohm
 * Each bondwire's skin-effect loss is modelled by a resistor across it, which also keeps the
 * simulator from ringing a lossless inductor at GHz.
 Rpvin vin_cap pvin_wire 5m
