@@ -4,10 +4,13 @@
 // least two more edges and until the synchronised comparator has cleared. The on-time is capped at
 // 32 cycles, the opposite pump stays off for 4 cycles after a release, and both pumps stay disarmed
 // until the output has been inside the window for 8 cycles (after reset, the cap or a VSEL change).
+// The block is reset while EN is low and while the always-on domain's power-on reset (por_n) is
+// asserted, so it starts known however the converter comes up.
 `timescale 1ns / 1ps
 
 module pump_control (
     input  logic clk,
+    input  logic por_n,
     input  logic en,
     input  logic vsel,
     input  logic above,
@@ -21,12 +24,15 @@ module pump_control (
   localparam int MAX_ON_CYCLES = 32;
   localparam int LOCKOUT_CYCLES = 4;
 
-  // reset: asserted by en at once, released through two flops
+  // reset: asserted by en or por_n at once, released through two flops
+  logic enabled;
   logic [1:0] reset_sync;
   logic rst_n;
 
-  always_ff @(posedge clk or negedge en)
-    if (!en) reset_sync <= 2'b00;
+  assign enabled = en && por_n;
+
+  always_ff @(posedge clk or negedge enabled)
+    if (!enabled) reset_sync <= 2'b00;
     else reset_sync <= {reset_sync[0], 1'b1};
 
   assign rst_n = reset_sync[1];
@@ -55,9 +61,10 @@ module pump_control (
   assign vsel_changed = vsel_sync[1] != vsel_last;
 
   // The window moves a few ns after VSEL does, before any register can see it, so a VSEL that
-  // differs from its synchronised copy blocks both pumps combinationally.
+  // differs from its synchronised copy blocks both pumps combinationally. The block lasts through
+  // the cycle in which the change is seen, because the pumps are disarmed only at its end.
   logic vsel_moving;
-  assign vsel_moving = vsel != vsel_sync[1];
+  assign vsel_moving = vsel != vsel_sync[1] || vsel_changed;
 
   // state
   logic armed;
@@ -72,9 +79,10 @@ module pump_control (
   assign snk_fire = armed && !vsel_moving && snk_lockout == 0 && (above || snk_hold);
 
   // Both asked at once (both comparators tripped, or one trips while the other pump is held)
-  // turns both off, so the two enables are never high together.
-  assign src_en = src_fire && !snk_fire;
-  assign snk_en = snk_fire && !src_fire;
+  // turns both off, so the two enables are never high together. The reset gates the enables
+  // directly, so they are low from the moment it is asserted, before any clock edge.
+  assign src_en = enabled && rst_n && src_fire && !snk_fire;
+  assign snk_en = enabled && rst_n && snk_fire && !src_fire;
 
   logic pumping, capped, src_release, snk_release;
   assign pumping = src_en || snk_en;

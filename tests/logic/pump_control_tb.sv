@@ -3,7 +3,7 @@
 
 module pump_control_tb;
 
-  logic clk = 0, en, vsel = 1, above = 0, below = 0;
+  logic clk = 0, por_n = 1, en, vsel = 1, above = 0, below = 0;
   logic src_en, snk_en;
   integer seed = 20261222;
   integer passed = 0, failed = 0;
@@ -25,6 +25,15 @@ module pump_control_tb;
     if (src_en === 1'b1 && snk_en === 1'b1) begin
       failed++;
       $display("FAIL at %0t ns: both enables high", $time);
+    end
+
+  // no pump from a VSEL edge until the block is disarmed, watched at every change
+  bit vsel_settling = 0;
+
+  always @(src_en or snk_en or vsel_settling)
+    if (vsel_settling && (src_en !== 1'b0 || snk_en !== 1'b0)) begin
+      failed++;
+      $display("FAIL at %0t ns: pump enabled while VSEL settles", $time);
     end
 
   task automatic cycles(input integer count);
@@ -125,6 +134,7 @@ module pump_control_tb;
     for (i = 0; i < 40; i++) begin
       random_phase();
       vsel = ~vsel;
+      vsel_settling = 1;
       #0.01;
       check(src_en === 1'b0 && snk_en === 1'b0, "both blocked at once after VSEL moved");
       // the moving window trips a comparator a few ns later
@@ -136,6 +146,7 @@ module pump_control_tb;
       cycles(3);
       #0.01;
       check(src_en === 1'b0 && snk_en === 1'b0, "disarmed after a VSEL change");
+      vsel_settling = 0;
       above = 0;
       below = 0;
       cycles(2);
