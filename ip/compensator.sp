@@ -2,17 +2,10 @@
 
 .subckt compensator VOUT_S FB EAO AGND
 
-* R1, four units of the 10k rppd shared with the sense divider
-XR1A VOUT_S r1a AGND rppd w=1u l=38.5u b=0
-XR1B r1a r1b AGND rppd w=1u l=38.5u b=0
-XR1C r1b r1c AGND rppd w=1u l=38.5u b=0
-XR1D r1c FB AGND rppd w=1u l=38.5u b=0
-
-* Rbias, four units, divides by two at DC
-XRBA FB rba AGND rppd w=1u l=38.5u b=0
-XRBB rba rbb AGND rppd w=1u l=38.5u b=0
-XRBC rbb rbc AGND rppd w=1u l=38.5u b=0
-XRBD rbc AGND AGND rppd w=1u l=38.5u b=0
+* R1 and Rbias, each four units of the 10k rppd shared with the sense divider, simulated as one
+* rppd of the same resistance, which saves six devices in every converter run
+XR1 VOUT_S FB AGND rppd w=1u l=154.82u b=0 ; 40k, the four units' length and their three inner contact pairs
+XRB FB AGND AGND rppd w=1u l=154.82u b=0 ; 40k, divides by two at DC
 
 * R3-C3 across R1: zero at 4 MHz, pole at 30 MHz
 XR3 VOUT_S r3 AGND rppd w=1u l=23.5u b=0 ; 6.2k

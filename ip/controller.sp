@@ -11,8 +11,9 @@
 .include pwm_comparator.sp
 .include level_up.sp
 .include level_down.sp
+.include pump_feedforward.sp
 
-.subckt controller VOUT_S VBG CLK EN VSEL CLK_H PWM EN_H BIAS_OK SRC_EN_H SNK_EN_H IB_PUMP AVIN AGND VDDL
+.subckt controller VOUT_S VBG CLK EN VSEL POR_N CLK_H PWM EN_H BIAS_OK SRC_EN_H SNK_EN_H IB_PUMP AVIN AGND VDDL
 
 * CLK is gated by EN ahead of the shifter and the logic, so a running clock draws nothing in power-down
 Xclock_gate clk_gated CLK EN VDDL AGND sg13g2_and2_1
@@ -29,10 +30,11 @@ Xbias EN_H BIAS_OK IB_EA IB_PWM IB_WIN_A IB_WIN_B IB_PUMP IB_RAMP AVIN AGND bias
 
 * window ADC and pump logic
 Xsense VOUT_S SENSE AGND sense_divider
-Xwindow VBG VSEL_H EN_H SENSE IB_WIN_A IB_WIN_B VSET ABOVE BELOW AVIN AGND window_adc
-Xdown_above ABOVE above AVIN VDDL AGND level_down
-Xdown_below BELOW below AVIN VDDL AGND level_down
-Xlogic clk_gated EN VSEL above below src_en snk_en VDDL AGND pump_control
+* ngspice folds case, so the AVIN and VDDL sides of each shifter keep names that differ by more
+Xwindow VBG VSEL_H EN_H SENSE IB_WIN_A IB_WIN_B VSET ABOVE_H BELOW_H AVIN AGND window_adc
+Xdown_above ABOVE_H above AVIN VDDL AGND level_down
+Xdown_below BELOW_H below AVIN VDDL AGND level_down
+Xlogic clk_gated POR_N EN VSEL above below src_en snk_en VDDL AGND pump_control
 
 * voltage loop
 * The loop is released by BIAS_OK alone until the clock monitor adds its CLK_OK to this signal.
@@ -41,5 +43,7 @@ Xerror_amp VREF FB EAO IB_EA BIAS_OK AVIN AGND error_amplifier
 Xcompensator VOUT_S FB EAO AGND compensator
 Xramp CLK_H EN_H RAMP IB_RAMP AVIN AGND ramp_generator
 Xpwm RAMP EAO PWM IB_PWM EN_H AVIN AGND pwm_comparator
+* the pump's enables into the integrator, so that the loop takes the step over while the pump holds
+Xfeedforward SRC_EN_H SNK_EN_H VOUT_S FB AGND pump_feedforward
 
 .ends controller

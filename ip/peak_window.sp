@@ -5,9 +5,9 @@
 .include current_pump.sp
 .include rail_decoupling.sp
 
-.subckt peak_window PVIN PGND AVIN AGND VDDL SW PUMP VOUT_S VBG CLK EN VSEL
+.subckt peak_window PVIN PGND AVIN AGND VDDL SW PUMP VOUT_S VBG CLK EN VSEL POR_N
 
-Xcontroller VOUT_S VBG CLK EN VSEL CLK_H PWM EN_H BIAS_OK SRC_EN_H SNK_EN_H IB_PUMP AVIN AGND VDDL controller
+Xcontroller VOUT_S VBG CLK EN VSEL POR_N CLK_H PWM EN_H BIAS_OK SRC_EN_H SNK_EN_H IB_PUMP AVIN AGND VDDL controller
 
 * The clock monitor is not built yet, so CLK_OK follows EN_H.
 Xdriver CLK_H PWM EN_H BIAS_OK EN_H SW PG NG AVIN AGND PVIN PGND dead_time_driver
@@ -15,8 +15,7 @@ Xswitches PG NG SW PVIN PGND power_switches
 Xpump SRC_EN_H SNK_EN_H EN_H IB_PUMP PUMP AVIN AGND PVIN PGND current_pump
 
 * AVIN and VDDL each reach the die through 2 nH; without their own capacitance they ring at GHz
-Xavin_decap1 AVIN AGND rail_decoupling
-Xavin_decap2 AVIN AGND rail_decoupling
+Xavin_decap AVIN AGND rail_decoupling banks=2
 Xvddl_decap VDDL AGND rail_decoupling
 
 .ends peak_window

@@ -5,17 +5,11 @@
 XMHS SW PG PVIN PVIN sg13_hv_pmos w=9600u l=0.40u ng=960 ; ss_hot loss optimum at 150 mA
 XMLS SW NG PGND PGND sg13_hv_nmos w=4800u l=0.45u ng=480 ; ss_hot loss optimum at 150 mA
 
-* decoupling, 4 x 1.25 nF
-* Each bank has its own rppd in series so that the 0.2 nH package loop is damped
-* (Z0 about 0.2 ohm), at the cost of about 0.1 ohm seen by the input current steps.
-XCD1 PVIN DC1 cap_cmim w=913u l=913u
-XRD1 DC1 PGND PGND rppd w=400u l=0.5u b=0 ; 0.4 ohm damping
-XCD2 PVIN DC2 cap_cmim w=913u l=913u
-XRD2 DC2 PGND PGND rppd w=400u l=0.5u b=0
-XCD3 PVIN DC3 cap_cmim w=913u l=913u
-XRD3 DC3 PGND PGND rppd w=400u l=0.5u b=0
-XCD4 PVIN DC4 cap_cmim w=913u l=913u
-XRD4 DC4 PGND PGND rppd w=400u l=0.5u b=0
+* decoupling, 5 nF
+* The four 1.25 nF banks are simulated as one. Its rppd damps the 0.2 nH package loop (Z0 about
+* 0.2 ohm), at the cost of about 0.14 ohm seen by the input current steps.
+XCD PVIN DC cap_cmim w=1826u l=1826u ; four banks of 913 um
+XRD DC PGND PGND rppd w=2388u l=0.5u b=0 ; 84 mohm, with the capacitor's own 55 mohm the four banks' 139 mohm
 
 * wire loads
 XCWSW SW PGND cparasitic c=300f

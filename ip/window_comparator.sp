@@ -1,48 +1,56 @@
-* window_comparator: PMOS-input comparator with output-steered hysteresis
+* window_comparator: three-stage continuous-time comparator with release-side hysteresis
 .subckt window_comparator INP INN OUT IB EN_H AVIN AGND
 
-* enable
-XMEP ENB EN_H AVIN AVIN sg13_hv_pmos w=1u l=0.5u ; minimum logic
+* disable
+XMOFF IB EN_H AVIN AVIN sg13_hv_pmos w=0.5u l=0.5u ; holds every PMOS tail off
+XMEP ENB EN_H AVIN AVIN sg13_hv_pmos w=0.5u l=0.5u ; minimum logic
 XMEN ENB EN_H AGND AGND sg13_hv_nmos w=0.5u l=0.6u
-XMOFFB IB EN_H AVIN AVIN sg13_hv_pmos w=0.5u l=0.5u ; off switches, minimum
-XMOFF3 OUT1 ENB AGND AGND sg13_hv_nmos w=0.5u l=0.6u
-XMOFF4 VNH ENB AGND AGND sg13_hv_nmos w=0.5u l=0.6u
+XMDIS OUT1 ENB AGND AGND sg13_hv_nmos w=0.5u l=0.6u ; OUT1 would float with the mirror off
 
 * bias mirror
 XMPB IB IB AVIN AVIN sg13_hv_pmos w=4u l=1u ; 10 uA reference diode
-XMPT1 TAIL1 IB AVIN AVIN sg13_hv_pmos w=32u l=1u ng=8 ; 80 uA sets the preamplifier bandwidth
-XMPT2 TAIL2 IB AVIN AVIN sg13_hv_pmos w=16u l=1u ng=4 ; 40 uA
-XMPH VNH IB AVIN AVIN sg13_hv_pmos w=0.48u l=2u ; about 0.55 uA for a 4.2 mV band
-XMNHB VNH VNH AGND AGND sg13_hv_nmos w=0.5u l=2u ; long for matching to XMNH
+XMT1 TAIL1 IB AVIN AVIN sg13_hv_pmos w=25u l=1u ng=5 ; 62 uA, the input stage sets the delay
+XMT3 TAIL3 IB AVIN AVIN sg13_hv_pmos w=15u l=1u ng=3 ; 37 uA
 
-* preamplifier
-XMP1 C1 INP TAIL1 AVIN sg13_hv_pmos w=80u l=1u ng=8 ; 80 um2 for 0.7 mV pair sigma
-XMP2 C2 INN TAIL1 AVIN sg13_hv_pmos w=80u l=1u ng=8
-XMC1 N1 AGND C1 C1 sg13_hv_pmos w=10u l=0.4u ng=2 ; cascode, bulk at source, hides the pair drains from N1
-XMC2 N2 AGND C2 C2 sg13_hv_pmos w=10u l=0.4u ng=2
-XR1 N1 AGND AGND rppd w=1u l=57.8u b=0 ; 15 kohm, 0.6 V at 40 uA, gain near 6
-XR2 N2 AGND AGND rppd w=1u l=57.8u b=0
+* input stage
+* The pair is long because the kit's length mismatch, not the area, dominates its
+* offset at 0.5 um. The cascodes keep their bulk on AVIN, so the body effect lifts
+* their sources to about 1.5 V, the headroom that N1 and N2 need.
+XMP1 C1 INP TAIL1 AVIN sg13_hv_pmos w=200u l=0.8u ng=20 ; 160 um2, 380 fF at each input
+XMP2 C2 INN TAIL1 AVIN sg13_hv_pmos w=200u l=0.8u ng=20
+XMC1 N1 AGND C1 AVIN sg13_hv_pmos w=6.7u l=0.4u ; cascode, hides the pair drains from N1
+XMC2 N2 AGND C2 AVIN sg13_hv_pmos w=6.7u l=0.4u
+XR1 N1 K AGND rppd w=1u l=64.6u b=0 ; 16.8 kohm, gain about 8
+XR2 N2 K AGND rppd w=1u l=64.6u b=0
+XMK K K AGND AGND sg13_hv_nmos w=70u l=0.5u ng=7 ; lifts N1 and N2 to 1.2 V for the NMOS stage
 
-* hysteresis: the output steers a small sink onto the losing side
-XMNH HS VNH AGND AGND sg13_hv_nmos w=0.5u l=2u ; mirrors XMNHB
-XMSW1 N1 OUT HS AGND sg13_hv_nmos w=0.5u l=0.6u ; minimum switch
-XMSW2 N2 O2 HS AGND sg13_hv_nmos w=0.5u l=0.6u
+* second stage
+XMT2 S2 K AGND AGND sg13_hv_nmos w=40u l=0.5u ng=4 ; 36 uA, mirrors the input stage current
+XMQ1 M1 N1 S2 AGND sg13_hv_nmos w=13u l=0.45u ; second to the pair in offset, wider costs delay
+XMQ2 M2 N2 S2 AGND sg13_hv_nmos w=13u l=0.45u
+XR3 M1 KP AGND rppd w=1u l=88.9u b=0 ; 23 kohm, gain about 5
+XR4 M2 KP AGND rppd w=1u l=88.9u b=0
+XMKP KP KP AVIN AVIN sg13_hv_pmos w=8.2u l=0.8u ; M1 and M2 follow AVIN, so TAIL3 keeps its headroom
 
-* second stage, rppd loads because NMOS loads this small would add 1.5 mV of offset
-XMP11 M1 N1 TAIL2 AVIN sg13_hv_pmos w=6u l=0.4u ng=2 ; small for speed, offset divided by the preamplifier gain of 6
-XMP12 M2 N2 TAIL2 AVIN sg13_hv_pmos w=6u l=0.4u ng=2
-XR3 M1 AGND AGND rppd w=1u l=173.8u b=0 ; 45 kohm, 0.9 V at 20 uA
-XR4 M2 AGND AGND rppd w=1u l=173.8u b=0
+* positive feedback
+* Each second-stage output kicks the opposite input-stage node, so a decision
+* regenerates once it has started. The loop gain stays below one at ss_cold,
+* where a larger pair of capacitors made the comparator bistable.
+XCF1 M1 N2 cap_cmim w=4u l=4u ; 24 fF
+XCF2 M2 N1 cap_cmim w=4u l=4u
 
-* single-ended output
-XMN17 A M1 AGND AGND sg13_hv_nmos w=1u l=0.45u ; about 10 uA per branch at 0.9 V
-XMN18 OUT1 M2 AGND AGND sg13_hv_nmos w=1u l=0.45u
-XMP19 A A AVIN AVIN sg13_hv_pmos w=1.5u l=0.4u ; shortest lengths for speed
-XMP20 OUT1 A AVIN AVIN sg13_hv_pmos w=1.3u l=0.4u ; skewed to null the offset from unequal drain voltages
+* third stage to one side
+XMS1 D1 M1 TAIL3 AVIN sg13_hv_pmos w=1.64u l=0.4u ; small, its offset is divided by 40
+XMS2 OUT1 M2 TAIL3 AVIN sg13_hv_pmos w=1.64u l=0.4u
+XMD1 D1 D1 AGND AGND sg13_hv_nmos w=0.5u l=1.64u ; long for a small load on OUT1
+XMD2 OUT1 D1 AGND AGND sg13_hv_nmos w=0.5u l=1.64u
 
 * output
-XMI1P O2 OUT1 AVIN AVIN sg13_hv_pmos w=1u l=0.4u ; small load on OUT1
-XMI1N O2 OUT1 AGND AGND sg13_hv_nmos w=0.5u l=0.45u
+XMI1P O2 OUT1 AVIN AVIN sg13_hv_pmos w=0.48u l=0.4u ; threshold near the mirror level
+XMI1N O2 OUT1 AGND AGND sg13_hv_nmos w=0.3u l=0.45u
 XMI2P OUT O2 AVIN AVIN sg13_hv_pmos w=2u l=0.4u ; drives level_down and wiring
 XMI2N OUT O2 AGND AGND sg13_hv_nmos w=1u l=0.45u
+
+* hysteresis: about 2 uA into N2 while OUT is high, nothing while it is low
+XMH N2 IB OUT AVIN sg13_hv_pmos w=0.3u l=0.6u
 .ends window_comparator

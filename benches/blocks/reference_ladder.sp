@@ -19,7 +19,7 @@ RSEL SELS VSEL_H 100
 
 XDUT VBG VSEL_H EN_H VSET VHI VLO AVIN 0 reference_ladder
 
-* comparator input gates on VHI and VLO, soft-start RC on VSET
+* comparator input gates on VHI and VLO (about 0.38 pF each), soft-start RC on VSET
 XCHI VHI 0 cparasitic c=400f
 XCLO VLO 0 cparasitic c=400f
 XRSS VSET SS 0 rppd w=1u l=150u b=0
@@ -28,7 +28,7 @@ XCSS SS 0 cap_cmim w=50u l=50u
 .save v(VSET) v(VHI) v(VLO) i(VBGS)
 
 .control
-tran 1n 14u
+tran 1n 30u
 meas tran set12 avg v(VSET) from=3.8u to=4u
 meas tran hi12 avg v(VHI) from=3.8u to=4u
 meas tran lo12 avg v(VLO) from=3.8u to=4u
@@ -36,7 +36,9 @@ meas tran set10 avg v(VSET) from=7.8u to=8u
 meas tran hi10 avg v(VHI) from=7.8u to=8u
 meas tran lo10 avg v(VLO) from=7.8u to=8u
 meas tran ion avg i(VBGS) from=3.8u to=4u
-meas tran ioff avg i(VBGS) from=13.5u to=14u
+* read late: with the ladder off, the threshold and soft-start capacitors recharge
+* toward VBG through it for some 20 us
+meas tran ioff avg i(VBGS) from=29.5u to=30u
 let vset_v_12 = set12
 let vhi_v_12 = hi12
 let vlo_v_12 = lo12

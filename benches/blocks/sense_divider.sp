@@ -4,6 +4,7 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../../ip/sense_divider.sp
+.include ../../ip/window_comparator.sp
 
 .param vdd=3.3
 .option method=gear reltol=1e-4
@@ -16,19 +17,19 @@ RLINE src vout_s 10
 
 XDUT vout_s sense 0 sense_divider
 
-* load: the input pairs of the two window comparators (about 80 uA tails, other
-* input at the threshold) and the soft-start tracking switch, off
-XINA da sense tail_a avin sg13_hv_pmos w=80u l=1u ng=8
-XREFA ra thr tail_a avin sg13_hv_pmos w=80u l=1u ng=8
-RTA avin tail_a 24k
-XINB db sense tail_b avin sg13_hv_pmos w=80u l=1u ng=8
-XREFB rb thr tail_b avin sg13_hv_pmos w=80u l=1u ng=8
-RTB avin tail_b 24k
-VTHR thr 0 0.6
-VDA da 0 0.4
-VRA ra 0 0.4
-VDB db 0 0.4
-VRB rb 0 0.4
+* load: both window comparators as the window ADC connects them (SENSE on INP of
+* ABOVE and on INN of BELOW, thresholds of the 1.2 V setting through 100 ohm), and
+* the soft-start tracking switch, off
+VHI hi_src 0 0.608333
+RHI hi_src vhi 100
+VLO lo_src 0 0.591667
+RLO lo_src vlo 100
+IIBA iba 0 10u
+IIBB ibb 0 10u
+XABOVE sense vhi above iba avin avin 0 window_comparator
+XBELOW vlo sense below ibb avin avin 0 window_comparator
+XCWA above 0 cparasitic c=20f
+XCWB below 0 cparasitic c=20f
 XSW sense 0 vref 0 sg13_hv_nmos w=2u l=0.6u
 VREFSS vref 0 0.6
 
