@@ -5,7 +5,7 @@ STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 NGSPICE = SPICE_USERINIT_DIR=$(CURDIR)/sim PDK=ihp-sg13g2 ngspice -b
 BLOCKS = $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
-.PHONY: all logic unit signoff test load-step blocks clean
+.PHONY: all logic unit signoff test load-steps speed guess blocks clean
 
 all: logic
 
@@ -25,18 +25,44 @@ build/pump_control_cells.sp: build/pump_control.v scripts/verilog_to_spice.py
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# The converter runs are single-threaded and most capped runs end within a minute, so two workers
-# more than there are cores keep the long runs going side by side.
+# one single-threaded ngspice run a core
 signoff: logic
-	signoff run signoff/peak_window.toml -j $$(( $$(nproc) + 2 ))
+	signoff run signoff/peak_window.toml -j $$(nproc)
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
 test: unit signoff
 
-# the typical load step and its figures
-load-step: logic
-	signoff sim sim/by_hand.toml load_step --corner tt --out build/signoff/load_step_tt
+# the typical load steps and their figures, at the clock phases of the sign-off (make load-steps
+# PHASES=2.5,7.5 for the other two)
+PHASES ?= 0,5
+load-steps: logic
+	@for bench in load_rise load_fall; do \
+	  signoff sim sim/by_hand.toml $$bench --corner tt --at phase_ns=$(PHASES) --out build/signoff/$${bench}_tt || exit 1; \
+	done
+
+# CPU seconds per simulated ns of the converter at tt, from ngspice's own account of the transient
+# The pump logic's d_cosim path starts with $ROOT, which signoff fills in. Run by hand, ngspice
+# takes it as a folder named $root, so the run folder gets a link of that name to the project.
+speed: logic
+	@mkdir -p build/speed
+	@ln -sfn $(CURDIR) 'build/speed/$$root'
+	cd build/speed && $(NGSPICE) $(CURDIR)/benches/speed.sp > speed.log 2>&1
+	@awk '/^Transient analysis time/ {cpu = $$NF} /^simulated_ns/ {ns = $$NF} \
+	  END {if (!cpu || !ns) {print "speed: no CPU time in build/speed/speed.log" > "/dev/stderr"; exit 1} \
+	  printf "cpu_s_per_ns = %.3f\n", cpu / ns}' build/speed/speed.log
+
+# The regulating benches start from a saved operating point, because ngspice often fails to find
+# one from scratch. This saves the one that the last make speed found, without the nodes that
+# operating_point.sp sets itself, one line a node, so that a node that has gone away costs one
+# short warning.
+HELD = vout|out_esr|xdut\.ng|xdut\.xdriver\.flag|xdut\.xcontroller\.(eao|ramp|xcompensator\.r2|xramp\.floor)
+guess: build/speed/speed.log
+	@grep -q 'Initial Transient Solution' $< || { echo "guess: no operating point in $<" >&2; exit 1; }
+	@{ echo "* operating point of the speed bench (steady_150 at tt, 1.2 V), saved by make guess"; \
+	  awk '/Initial Transient Solution/ {on = 1; next} \
+	    on && NF == 2 && $$2 ~ /^-?[0-9]/ && $$1 !~ /#|vmeas/ && $$1 !~ /^($(HELD))$$/ {print ".nodeset v(" $$1 ")=" $$2; n++} \
+	    on && NF == 0 && n > 0 {exit}' $<; } > benches/guess.sp
 
 # every block bench at the typical corner, by hand, in build/blocks
 blocks:

@@ -1,10 +1,13 @@
 * peak-window board, package, filter and sources; the deck sets vsel, the load and the clock phase
 
 * 3.3 V input and its 1 uF board capacitor
+* Each capacitor's ESR comes first, so that the node between them carries the capacitor's voltage.
+* Placed the other way round, that node sits within millivolts of ground, where its Newton
+* tolerance is 1 uV, and the trapezoidal method stops there with a time step too small.
 Vsupply vin_board 0 {vdd}
 Rsupply vin_board vin_cap 20m
-Cboard vin_cap vin_esr 1u
-Rboard_esr vin_esr 0 3m
+Rboard_esr vin_cap vin_esr 3m
+Cboard vin_esr 0 1u
 
 * three bondwires each for PVIN and PGND (0.3 nH, 15 mohm each); AVIN through 2 nH and 0.1 ohm
 * Each bondwire's skin-effect loss is modelled by a resistor across it, which also keeps the
@@ -38,16 +41,28 @@ Ren en_source EN 100
 Vvsel vsel_source 0 {vddl*vsel}
 Rvsel vsel_source VSEL 100
 
+* The always-on domain's power-on reset is released 2.5 clock cycles into the run, so the pump
+* logic starts from its reset state, as after the chip's power-on sequence.
+Vpor por_source 0 pwl(0 0 25n 0 25.1n {vddl})
+Rpor por_source POR_N 100
+
 * the IP
-Xdut PVIN PGND AVIN 0 VDDL SW PUMP VOUT_S VBG CLK EN VSEL peak_window
+Xdut PVIN PGND AVIN 0 VDDL SW PUMP VOUT_S VBG CLK EN VSEL POR_N peak_window
 
 * output filter: two bondwires as 10 nH with a Q of 20 at 100 MHz, 100 nF with 10 mohm ESR
-Lout SW out_wire 10n ic={iout_start}
+* Bstart is a short once the run has begun. At the operating point, where the inductor is a short
+* too, it holds the inductor current at il_start (see operating_point.sp).
+Bstart SW lout_in V=(time > 0) ? 0 : {1e4}*(i(Lout) - {il_start})
+Lout lout_in out_wire 10n
 Rout out_wire VOUT 0.314
-Cout VOUT out_esr 100n
-Rout_esr out_esr 0 10m
-Lpump PUMP VOUT 1n
-Rpump_loss PUMP VOUT 20
+Rout_esr VOUT out_esr 10m
+Cout out_esr 0 100n
+Vpump_meter PUMP pump_wire 0
+Lpump pump_wire VOUT 1n
+Rpump_loss pump_wire VOUT 20
+
+* load, through its meter
+Vload_meter load_return 0 0
 
 * sense line, with three injection tones for the loop-gain bench (zero elsewhere)
 Rsense VOUT VSENSE 0.2

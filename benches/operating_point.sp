@@ -1,3 +1,30 @@
-* start near the operating point: the output and the error amplifier's output are held at their
-* working values for the operating point, and released at the start of the transient
-.ic v(VOUT)={vout_start} v(xdut.xcontroller.eao)={eao_start}
+* start of a regulating converter bench, just before a clock edge of a steady cycle
+
+* The run starts as a steady cycle does at its clock edge, which comes at once: the low side is on
+* and carries the inductor current, the PWM latch is reset and the ramp sits at its top. The output
+* capacitor, the error amplifier's output and its integrating capacitor (node r2 of the compensator)
+* are set to their steady values there. VOUT itself is held at the setting, so that the amplifier's
+* inputs agree and the operating point converges, and out_esr holds the capacitor's own voltage.
+.param clock_delay=0
+.param setting={vsel > 0.5 ? 1.2 : 1.0}
+
+* steady values at the clock edge, measured at tt and fitted over the load
+.param il_start={iout_start + (vsel > 0.5 ? 37m : -8.5m) + 0.25*iout_start}
+.param cap_start={setting + (vsel > 0.5 ? 4.9m : 4.5m)}
+.param eao_start={(vsel > 0.5 ? 1.1341 : 1.0729) + 0.329*iout_start}
+.param eao_edge=-5m
+.param floor_start=0.862
+.param ramp_start={floor_start + 0.242*vdd}
+
+.ic v(VOUT)={setting} v(out_esr)={cap_start}
++ v(xdut.xcontroller.eao)={eao_start + eao_edge} v(xdut.xcontroller.xcompensator.r2)={eao_start}
++ v(xdut.xcontroller.ramp)={ramp_start} v(xdut.xcontroller.xramp.floor)={floor_start}
+
+* The driver's start flag keeps the low side off until the first high-side pulse, so it is held set,
+* with NG high. Left to itself, the operating point would have to find the low side's on state
+* through SW, and it often fails to.
+.ic v(xdut.xdriver.flag)={vdd} v(xdut.ng)={vdd}
+
+* ngspice often fails to find this operating point from its own zero start, so it starts from a
+* saved one (make guess writes it).
+.include guess.sp

@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Figures of the converter benches, from the waveforms that a deck writes with wrdata.
 
-Each deck linearizes its saved vectors onto one time grid and writes them with wr_singlescale and
-wr_vecnames, so a file has a header line of names and one row per time point. This script reads
-that file and prints 'name = value' lines for the sign-off tool.
+Every converter deck writes waves.txt, a header line of vector names and then one row for each
+point of a uniform time grid. A figure that cannot be measured is left out, and the script then
+exits non-zero.
 """
 
 import argparse
@@ -14,6 +14,25 @@ from pathlib import Path
 import numpy as np
 
 PERIOD = 10e-9
+
+STEADY_END = 0.35e-6
+STEADY_CYCLES = 10
+STEP_AT = 0.25e-6
+STEP_END = 1.25e-6
+STEP_BEFORE_CYCLES = 5
+STEP_FINAL_CYCLES = 10
+RECOVERY_BAND = 12e-3
+START_ENABLE = 100e-9
+START_FINAL_CYCLES = 20
+LOOP_TONES = (3.125e6, 6.25e6, 12.5e6)
+LOOP_START = 0.36e-6
+
+# the VDDL side of the IP: its input pins and the pump logic's nets in the controller
+VDDL_NETS = ("clk", "en", "vsel", "por_n", "clk_gated", "above", "below", "src_en", "snk_en")
+
+# pump enables with the rail each one switches between
+ENABLES = (("vddl_src_en", "v_vddl"), ("vddl_snk_en", "v_vddl"), ("src_en_h", "v_avin"), ("snk_en_h", "v_avin"))
+STUCK_LIMIT = 1e-9
 
 
 class BadInput(Exception):
@@ -62,13 +81,26 @@ def window(time, start, stop):
     return (time >= start) & (time <= stop)
 
 
+def clip(time, value, start, stop):
+    """The samples in [start, stop], with both ends added by interpolation."""
+    inside = window(time, start, stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    keep = np.concatenate(([True], np.diff(t) > 0))
+    return t[keep], v[keep]
+
+
 def mean(time, value, start, stop):
     """Time average over [start, stop], trapezoidal, on any grid."""
-    inside = window(time, start, stop)
-    t, v = time[inside], value[inside]
-    if len(t) < 2:
+    t, v = clip(time, value, start, stop)
+    if np.count_nonzero(window(time, start, stop)) < 2:
         raise BadInput(f"fewer than two points between {start:g} and {stop:g} s")
-    return float(np.trapezoid(v, t) / (t[-1] - t[0]))
+    return float(np.trapezoid(v, t) / (stop - start))
+
+
+def integral(time, value, start, stop):
+    t, v = clip(time, value, start, stop)
+    return float(np.trapezoid(v, t))
 
 
 def cycles_before(time, value, stop, cycles, period=PERIOD):
@@ -94,10 +126,58 @@ def recovery(time, value, step, final, band, stop):
 
 
 def rising_edges(time, value, threshold):
-    """Times at which value rises through threshold."""
+    """Times at which value rises through threshold, interpolated between samples."""
     above = value > threshold
     index = np.nonzero(~above[:-1] & above[1:])[0]
-    return time[index + 1]
+    t0, t1, v0, v1 = time[index], time[index + 1], value[index], value[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def first_rise(time, value, threshold, start, name):
+    """First rising edge at or after start; an output already high at start has no such edge."""
+    if np.interp(start, time, value) > threshold:
+        raise BadInput(f"{name} is already high when the step starts")
+    edges = rising_edges(time, value, threshold)
+    edges = edges[edges >= start]
+    if not len(edges):
+        raise BadInput(f"{name} never rises after the step")
+    return float(edges[0])
+
+
+def high_time(time, value, threshold, start, stop):
+    """Total time in [start, stop] that value spends above threshold, linear between samples."""
+    t, v = clip(time, value - threshold, start, stop)
+    v0, v1, span = v[:-1], v[1:], np.diff(t)
+    both = (v0 > 0) & (v1 > 0)
+    crossing = (v0 > 0) != (v1 > 0)
+    share = np.zeros_like(span)
+    share[both] = 1
+    up = np.where(v0 > 0, v0, v1)[crossing]
+    share[crossing] = up / np.abs(v1 - v0)[crossing]
+    return float(np.sum(share * span))
+
+
+def longest_stretch(time, share):
+    """Longest run of consecutive samples whose share lies strictly between 0 and 1, in seconds.
+
+    share is a signal scaled to its band (0 and 1 are the band's edges). Between samples it is
+    taken as linear, so a run starts and ends where it crosses an edge.
+    """
+    u0, u1, span = share[:-1], share[1:], np.diff(time)
+    flat = u1 == u0
+    slope = np.where(flat, 1, u1 - u0)
+    a, b = (0 - u0) / slope, (1 - u0) / slope
+    low, high = np.maximum(np.minimum(a, b), 0), np.minimum(np.maximum(a, b), 1)
+    inside = np.where(flat, ((u0 > 0) & (u0 < 1)).astype(float), np.clip(high - low, 0, 1)) * span
+    # a run goes on through every sample that sits inside the band
+    joined = (share[1:-1] > 0) & (share[1:-1] < 1)
+    longest = current = 0.0
+    for k, piece in enumerate(inside):
+        current += piece
+        longest = max(longest, current)
+        if k == len(joined) or not joined[k]:
+            current = 0.0
+    return longest
 
 
 def tone(time, value, frequency, start, stop):
@@ -114,27 +194,54 @@ def tone(time, value, frequency, start, stop):
 
 # figures
 
-def load_step(waves, rise_at, fall_at, end, settle_cycles=20):
+def check_supplies(waves):
+    """Fail when AVIN or VDDL at the die falls below half of its starting value anywhere in the run.
+
+    A run that ngspice gave up on still gets written out to its planned end, with the supplies at
+    zero after the point where it stopped.
+    """
+    time, = need(waves, "time")
+    for name in ("v_avin", "v_vddl"):
+        supply, = need(waves, name)
+        low = supply < 0.5 * supply[0]
+        if low.any():
+            raise BadInput(f"{name} collapses at {1e9 * time[np.argmax(low)]:.1f} ns; the run may have stopped there")
+
+
+def check_enables(waves):
+    """Fail when a pump enable sits between 10% and 90% of its rail for more than 1 ns.
+
+    The pump logic's output bridges put an unknown value out at mid-rail, so such an enable is
+    not a logic level and nothing read from it can be trusted.
+    """
+    check_supplies(waves)
+    time, = need(waves, "time")
+    for name, rail in ENABLES:
+        enable, supply = need(waves, name, rail)
+        stretch = longest_stretch(time, (enable / supply - 0.1) / 0.8)
+        if stretch > STUCK_LIMIT:
+            raise BadInput(f"{name} sits between 10% and 90% of its rail for {1e9 * stretch:.3g} ns")
+
+
+def drift(waves, start, stop):
+    """Change of the one-cycle average output from the start to the end of [start, stop], in mV."""
     time, vout = need(waves, "time", "vout")
-    before_rise = cycles_before(time, vout, rise_at, settle_cycles)
-    final_rise = cycles_before(time, vout, fall_at, settle_cycles)
-    final_fall = cycles_before(time, vout, end, settle_cycles)
-    rise_window = window(time, rise_at, fall_at)
-    fall_window = window(time, fall_at, end)
-    return {
-        "dev_rise_mv": 1e3 * (before_rise - vout[rise_window].min()),
-        "dev_fall_mv": 1e3 * (vout[fall_window].max() - final_rise),
-        "recovery_rise_ns": 1e9 * recovery(time, vout, rise_at, final_rise, 12e-3, fall_at),
-        "recovery_fall_ns": 1e9 * recovery(time, vout, fall_at, final_fall, 12e-3, end),
-    }
+    first = mean(time, vout, start, start + PERIOD)
+    last = mean(time, vout, stop - PERIOD, stop)
+    return {"drift_mv": 1e3 * abs(last - first)}
 
 
 def steady(waves, start, stop, target):
-    """Efficiency, output error and ripple over [start, stop]."""
-    time, vout, iload = need(waves, "time", "vout", "iload")
+    """Efficiency, output error, ripple and controller current over [start, stop].
+
+    The power in is taken at the IP's pins: PVIN against PGND, AVIN and VDDL against ground.
+    """
+    time, vout, iload, pvin, pgnd = need(waves, "time", "vout", "iload", "v_pvin", "v_pgnd")
     power_in = 0.0
-    for pin in ("pvin", "avin", "vddl"):
-        volts, amps = need(waves, f"v_{pin}", f"i_{pin}")
+    for pin, volts in (("pvin", pvin - pgnd), ("avin", None), ("vddl", None)):
+        if volts is None:
+            volts, = need(waves, f"v_{pin}")
+        amps, = need(waves, f"i_{pin}")
         power_in += mean(time, volts * amps, start, stop)
     power_out = mean(time, vout * iload, start, stop)
     if power_in <= 0:
@@ -148,14 +255,17 @@ def steady(waves, start, stop, target):
         "ripple_mv": 1e3 * float(vout[inside].max() - vout[inside].min()),
         "pin_mw": 1e3 * power_in,
         "pout_mw": 1e3 * power_out,
+        "controller_ma": 1e3 * supply_current(waves, start, stop, "avin"),
     }
 
 
-def pump_fires(waves, start, stop, threshold):
-    time, source, sink = need(waves, "time", "src_en", "snk_en")
+def pump_fires(waves, start, stop):
+    """Rising edges of both AVIN-side enables in [start, stop], at half of AVIN."""
+    check_enables(waves)
+    time, source, sink, avin = need(waves, "time", "src_en_h", "snk_en_h", "v_avin")
     count = 0
     for enable in (source, sink):
-        edges = rising_edges(time, enable, threshold)
+        edges = rising_edges(time, enable / avin, 0.5)
         count += int(np.count_nonzero((edges >= start) & (edges <= stop)))
     return {"pump_fires": count}
 
@@ -166,11 +276,60 @@ def supply_current(waves, start, stop, name):
     return mean(time, amps, start, stop)
 
 
-def settle(waves, enable_at, stop, tolerance=0.02, final_cycles=20):
-    """Enable to the output within tolerance of its final cycle average, for good."""
+def load_step(waves, direction, step, end):
+    """Peak deviation and recovery of one load step.
+
+    direction is 'rise' (more load, so the output undershoots) or 'fall' (less load, overshoot).
+    """
     time, vout = need(waves, "time", "vout")
+    before = cycles_before(time, vout, step, STEP_BEFORE_CYCLES)
+    final = cycles_before(time, vout, end, STEP_FINAL_CYCLES)
+    after = window(time, step, end)
+    peak = before - vout[after].min() if direction == "rise" else vout[after].max() - before
+    return {
+        "deviation_mv": 1e3 * float(peak),
+        "recovery_ns": 1e9 * recovery(time, vout, step, final, RECOVERY_BAND, end),
+    }
+
+
+def pump_action(waves, direction, step, end, setting):
+    """Window trip and pump action after a load step, from a run whose enables are known.
+
+    A rise is caught by BELOW_H and answered by the source pump, a fall by ABOVE_H and the sink.
+    The trip is the comparator's first rising edge after the step, and the output there is its
+    one-cycle average centred on the trip. The pump's charge is positive into the output.
+    """
+    check_enables(waves)
+    rise = direction == "rise"
+    time, vout, avin, current = need(waves, "time", "vout", "v_avin", "i_pump")
+    comparator, enable = need(waves, "below_h" if rise else "above_h", "src_en_h" if rise else "snk_en_h")
+    trip = first_rise(time, comparator / avin, 0.5, step, "BELOW_H" if rise else "ABOVE_H")
+    return {
+        "trip_ns": 1e9 * (trip - step),
+        "trip_mv": 1e3 * (mean(time, vout, trip - PERIOD / 2, trip + PERIOD / 2) - setting),
+        "pump_on_ns": 1e9 * high_time(time, enable / avin, 0.5, step, end),
+        "pump_nc": 1e9 * integral(time, current, step, end),
+    }
+
+
+def settle(waves, enable_at, stop, tolerance=0.02, final_cycles=START_FINAL_CYCLES):
+    """Enable to the output within tolerance of its final cycle average, for good.
+
+    The final average is taken over the run's last cycles, so it must be steady there (its first
+    and last one-cycle averages within a quarter of the band) and the output must have entered the
+    band before they begin. Otherwise the run is too short to give the figure.
+    """
+    time, vout = need(waves, "time", "vout")
+    last = stop - final_cycles * PERIOD
     final = cycles_before(time, vout, stop, final_cycles)
-    return 1e9 * recovery(time, vout, enable_at, final, tolerance * final, stop), final
+    band = tolerance * final
+    moved = abs(mean(time, vout, stop - PERIOD, stop) - mean(time, vout, last, last + PERIOD))
+    if moved > band / 4:
+        raise BadInput(f"the output still moves by {1e3 * moved:.1f} mV over the last {final_cycles} cycles")
+    settled = recovery(time, vout, enable_at, final, band, stop)
+    if enable_at + settled > last:
+        raise BadInput(f"the output has not settled {1e9 * last:.0f} ns into the run")
+    return 1e9 * settled, final
 
 
 def stress(waves, start, stop):
@@ -187,11 +346,24 @@ def stress(waves, start, stop):
     }
 
 
-def loop_gain(waves, frequencies, start, stop):
-    """Crossover and phase margin from series injection: T = -y/x at each tone.
+def vddl_side(waves, start, stop):
+    """Highest voltage on each VDDL-side net, and how far the highest rises above VDDL at the die."""
+    time, vddl = need(waves, "time", "v_vddl")
+    inside = window(time, start, stop)
+    figures = {}
+    excess = -math.inf
+    for net in VDDL_NETS:
+        value, = need(waves, f"vddl_{net}")
+        figures[f"vddl_max_{net}_v"] = float(value[inside].max())
+        excess = max(excess, float(np.max(value[inside] - vddl[inside])))
+    figures["vddl_excess_mv"] = 1e3 * excess
+    return figures
+
+
+def loop_tones(waves, frequencies, start, stop):
+    """T = -y/x at each tone, from series injection.
 
     x is the controller's side of the injection source (vout_s), y the plant's side (vsense).
-    Crossover is interpolated in log |T| against log f between the two tones that bracket |T| = 1.
     """
     time, x, y = need(waves, "time", "vout_s", "vsense")
     gains = []
@@ -200,77 +372,132 @@ def loop_gain(waves, frequencies, start, stop):
         if abs(into) == 0:
             raise BadInput(f"no injected signal at {frequency:g} Hz")
         gains.append((frequency, -back / into))
+    return gains
+
+
+def tone_figures(gains):
     figures = {}
     for frequency, gain in gains:
         label = f"{frequency / 1e6:.3g}".replace(".", "p")
         figures[f"gain_{label}mhz_db"] = 20 * math.log10(abs(gain))
         figures[f"phase_{label}mhz_deg"] = math.degrees(np.angle(gain))
+    return figures
+
+
+def crossover(gains):
+    """Crossover and phase margin, interpolated in log |T| against log f between the two tones
+    that bracket |T| = 1."""
     for (f0, g0), (f1, g1) in zip(gains, gains[1:]):
         if abs(g0) >= 1 > abs(g1):
             share = math.log(abs(g0)) / (math.log(abs(g0)) - math.log(abs(g1)))
-            crossover = math.exp(math.log(f0) + share * (math.log(f1) - math.log(f0)))
             phase0 = math.degrees(np.angle(g0))
             step = (math.degrees(np.angle(g1)) - phase0 + 180) % 360 - 180
             phase = phase0 + share * step
-            figures["crossover_mhz"] = crossover / 1e6
             # a loop's phase at crossover lies between -270 and +90 degrees
-            figures["phase_margin_deg"] = 180 + ((phase + 270) % 360 - 270)
-            return figures
+            return {"crossover_mhz": math.exp(math.log(f0) + share * (math.log(f1) - math.log(f0))) / 1e6,
+                    "phase_margin_deg": 180 + ((phase + 270) % 360 - 270)}
     raise BadInput("the loop gain does not cross unity between the injected tones: " +
                    ", ".join(f"{f / 1e6:g} MHz {20 * math.log10(abs(g)):.1f} dB" for f, g in gains))
 
 
-# command line
+def loop_gain(waves, frequencies, start, stop):
+    """Gain and phase at each tone, crossover and phase margin."""
+    gains = loop_tones(waves, frequencies, start, stop)
+    return tone_figures(gains) | crossover(gains)
+
+
+# benches
+
+def stop_of(waves):
+    time, = need(waves, "time")
+    return float(time[-1])
+
+
+def steady_bench(waves, setting, count_pumps):
+    start = STEADY_END - STEADY_CYCLES * PERIOD
+    parts = [lambda: steady(waves, start, STEADY_END, setting), lambda: drift(waves, start, STEADY_END)]
+    if count_pumps:
+        parts.append(lambda: pump_fires(waves, start, STEADY_END))
+    return parts
+
+
+def step_bench(waves, setting, direction, phase):
+    step = STEP_AT + phase
+    return [lambda: load_step(waves, direction, step, STEP_END),
+            lambda: pump_action(waves, direction, step, STEP_END, setting)]
+
+
+def run_sound(waves):
+    check_enables(waves)
+    return {}
+
+
+def start_bench(waves, names, prebias):
+    def settled():
+        return dict(zip(names, settle(waves, START_ENABLE, stop_of(waves))))
+
+    def dip():
+        time, vout = need(waves, "time", "vout")
+        enabled = window(time, START_ENABLE, stop_of(waves))
+        return {"prebias_dip_mv": 1e3 * (0.6 - float(vout[enabled].min()))}
+
+    return [settled, dip] if prebias else [settled]
+
+
+def bench_parts(bench, waves, setting, phase):
+    """The bench's figures as a list of calls, so that one that fails does not hide the others.
+
+    Every converter bench checks the pump enables, so that a run whose logic put out an unknown
+    value fails, and the figures read from the enables are then left out. Each bench ends with the
+    stress and VDDL-side figures from its second cycle on.
+    """
+    if bench in ("steady_150", "steady_200"):
+        parts = steady_bench(waves, setting, count_pumps=bench == "steady_200")
+    elif bench in ("load_rise", "load_fall"):
+        parts = step_bench(waves, setting, bench[len("load_"):], phase)
+    elif bench in ("startup", "startup_prebias"):
+        names = ("settle_ns", "startup_final_v") if bench == "startup" else ("prebias_settle_ns", "prebias_final_v")
+        parts = start_bench(waves, names, prebias=bench == "startup_prebias")
+    else:
+        def tones():
+            return loop_tones(waves, LOOP_TONES, LOOP_START, stop_of(waves))
+        parts = [lambda: tone_figures(tones()), lambda: crossover(tones())]
+    return [lambda: run_sound(waves)] + parts + [
+        lambda: stress(waves, PERIOD, stop_of(waves)), lambda: vddl_side(waves, PERIOD, stop_of(waves))]
+
+
+BENCHES = ("steady_150", "steady_200", "load_rise", "load_fall", "startup", "startup_prebias", "loop_gain")
+
 
 def print_figures(figures):
     for name, value in figures.items():
         if not math.isfinite(value):
             raise BadInput(f"{name} is not finite")
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("bench", choices=["load_step", "steady_150", "steady_200", "startup", "startup_prebias", "quiescent", "loop_gain"])
-    parser.add_argument("--folder", default=".", help="where the deck wrote its files")
+    parser.add_argument("bench", choices=BENCHES)
+    parser.add_argument("--folder", default=".", help="where the deck wrote waves.txt")
     parser.add_argument("--vsel", type=float, default=1, help="1 for the 1.2 V setting, 0 for 1.0 V")
+    parser.add_argument("--phase-ns", type=float, default=0, help="the load step's delay after a clock edge")
     args = parser.parse_args(argv)
-    folder = Path(args.folder)
-    target = 1.2 if args.vsel > 0.5 else 1.0
+    setting = 1.2 if args.vsel > 0.5 else 1.0
     try:
-        if args.bench == "load_step":
-            waves = read_waves(folder / "load_step.txt")
-            figures = load_step(waves, 1.0e-6, 2.2e-6, 3.4e-6) | stress(waves, 0.8e-6, 3.4e-6)
-        elif args.bench == "steady_150":
-            waves = read_waves(folder / "steady.txt")
-            figures = steady(waves, 0.5e-6, 1.0e-6, target) | stress(waves, 0.5e-6, 1.0e-6)
-        elif args.bench == "steady_200":
-            waves = read_waves(folder / "steady.txt")
-            figures = steady(waves, 0.5e-6, 1.0e-6, target) | pump_fires(waves, 0.5e-6, 1.0e-6, 1.5) | stress(waves, 0.5e-6, 1.0e-6)
-        elif args.bench == "quiescent":
-            waves = read_waves(folder / "steady.txt")
-            figures = {"controller_ma": 1e3 * supply_current(waves, 0.5e-6, 1.0e-6, "avin")}
-            figures |= stress(waves, 0.5e-6, 1.0e-6)
-        elif args.bench == "startup":
-            waves = read_waves(folder / "startup.txt")
-            stop = float(waves["time"][-1])
-            figures = dict(zip(("settle_ns", "startup_final_v"), settle(waves, 100e-9, stop)))
-            figures |= stress(waves, 100e-9, stop)
-        elif args.bench == "startup_prebias":
-            waves = read_waves(folder / "startup.txt")
-            stop = float(waves["time"][-1])
-            figures = dict(zip(("prebias_settle_ns", "prebias_final_v"), settle(waves, 100e-9, stop)))
-            enabled = window(waves["time"], 100e-9, stop)
-            figures["prebias_dip_mv"] = 1e3 * (0.6 - float(waves["vout"][enabled].min()))
-            figures |= stress(waves, 100e-9, stop)
-        else:
-            waves = read_waves(folder / "loop_gain.txt")
-            figures = loop_gain(waves, (3.125e6, 6.25e6, 12.5e6), 0.3e-6, 0.94e-6) | stress(waves, 0.3e-6, 0.94e-6)
-        print_figures(figures)
+        waves = read_waves(Path(args.folder) / "waves.txt")
     except BadInput as error:
         print(f"figures: {error}", file=sys.stderr)
         return 1
-    return 0
+    failed = False
+    for part in bench_parts(args.bench, waves, setting, 1e-9 * args.phase_ns):
+        try:
+            print_figures(part())
+        except BadInput as error:
+            print(f"figures: {error}", file=sys.stderr)
+            failed = True
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

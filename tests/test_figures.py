@@ -11,6 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import figures  # noqa: E402
 
 STEP = 20e-12
+RISE_AT = figures.STEP_AT
+END = figures.STEP_END
 
 
 def grid(stop):
@@ -20,10 +22,9 @@ def grid(stop):
 def write(path, waves):
     names = list(waves)
     rows = np.column_stack([waves[name] for name in names])
-    with open(path, "w") as stream:
+    with open(path / "waves.txt", "w") as stream:
         stream.write(" ".join(names) + "\n")
         np.savetxt(stream, rows, fmt="%.12e")
-    return path
 
 
 def ripple(time, amplitude):
@@ -32,89 +33,285 @@ def ripple(time, amplitude):
     return amplitude * (2 * np.abs(2 * phase - 1) - 1)
 
 
-def step_output(time, dip, bump, rise_at=1.0e-6, fall_at=2.2e-6, tau=100e-9):
-    """1.2 V with a dip after rise_at and a bump after fall_at, each decaying with tau."""
+def pulse(time, start, stop, high, edge=0.1e-9):
+    """high between start and stop, with linear edges of the given length centred on each."""
+    rise = np.clip((time - start) / edge + 0.5, 0, 1)
+    fall = np.clip((stop - time) / edge + 0.5, 0, 1)
+    return high * np.minimum(rise, fall)
+
+
+def quiet_logic(time):
+    """Supplies at their rails, every pump enable low and every VDDL-side net at VDDL or 0."""
+    waves = {"v_avin": np.full_like(time, 3.3), "v_vddl": np.full_like(time, 1.2),
+             "src_en_h": np.zeros_like(time), "snk_en_h": np.zeros_like(time),
+             "vddl_src_en": np.zeros_like(time), "vddl_snk_en": np.zeros_like(time),
+             "above_h": np.zeros_like(time), "below_h": np.zeros_like(time), "i_pump": np.zeros_like(time)}
+    for net in figures.VDDL_NETS:
+        waves.setdefault(f"vddl_{net}", np.full_like(time, 1.2 if net in ("en", "vsel", "por_n") else 0.0))
+    return waves
+
+
+def power_stage(time):
+    return {"v_pvin": np.full_like(time, 3.3), "v_pgnd": np.zeros_like(time), "v_sw": np.full_like(time, 1.2),
+            "v_pg": np.full_like(time, 3.3), "v_ng": np.zeros_like(time)}
+
+
+def step_output(time, dip=0.0, bump=0.0, step=RISE_AT, tau=100e-9):
+    """1.2 V with a dip or a bump after step, decaying with tau."""
     vout = np.full_like(time, 1.2)
-    after = time >= rise_at
-    vout[after] -= dip * np.exp(-(time[after] - rise_at) / tau) * (time[after] < fall_at)
-    after = time >= fall_at
-    vout[after] += bump * np.exp(-(time[after] - fall_at) / tau)
+    after = time >= step
+    vout[after] += (bump - dip) * np.exp(-(time[after] - step) / tau)
     return vout
 
 
-# load step
-
-def test_load_step_known_dip_and_bump():
-    time = grid(3.4e-6)
-    result = figures.load_step({"time": time, "vout": step_output(time, 0.040, 0.025)}, 1.0e-6, 2.2e-6, 3.4e-6)
-    assert result["dev_rise_mv"] == pytest.approx(40, abs=0.1)
-    assert result["dev_fall_mv"] == pytest.approx(25, abs=0.1)
-    # exp(-t/tau) falls to 12 mV at tau ln(40/12) and tau ln(25/12)
-    assert result["recovery_rise_ns"] == pytest.approx(100 * math.log(40 / 12), abs=0.5)
-    assert result["recovery_fall_ns"] == pytest.approx(100 * math.log(25 / 12), abs=0.5)
+def step_waves(dip=0.0, bump=0.0, step=RISE_AT):
+    time = grid(END)
+    return {"time": time, "vout": step_output(time, dip, bump, step)} | quiet_logic(time)
 
 
-def test_load_step_directions_not_swapped():
-    time = grid(3.4e-6)
-    first = figures.load_step({"time": time, "vout": step_output(time, 0.030, 0.045)}, 1.0e-6, 2.2e-6, 3.4e-6)
-    second = figures.load_step({"time": time, "vout": step_output(time, 0.045, 0.030)}, 1.0e-6, 2.2e-6, 3.4e-6)
-    assert first["dev_rise_mv"] == pytest.approx(30, abs=0.1) and first["dev_fall_mv"] == pytest.approx(45, abs=0.1)
-    assert second["dev_rise_mv"] == pytest.approx(45, abs=0.1) and second["dev_fall_mv"] == pytest.approx(30, abs=0.1)
-    assert first["recovery_rise_ns"] < first["recovery_fall_ns"]
-    assert second["recovery_rise_ns"] > second["recovery_fall_ns"]
+# load steps
+
+def test_deviation_and_recovery_of_a_rise():
+    result = figures.load_step(step_waves(dip=0.040), "rise", RISE_AT, END)
+    assert result["deviation_mv"] == pytest.approx(40, abs=0.1)
+    # exp(-t/tau) falls to 12 mV at tau ln(40/12)
+    assert result["recovery_ns"] == pytest.approx(100 * math.log(40 / 12), abs=0.5)
+
+
+def test_deviation_and_recovery_of_a_fall():
+    result = figures.load_step(step_waves(bump=0.025), "fall", RISE_AT, END)
+    assert result["deviation_mv"] == pytest.approx(25, abs=0.1)
+    assert result["recovery_ns"] == pytest.approx(100 * math.log(25 / 12), abs=0.5)
+
+
+def test_step_directions_not_swapped():
+    dip, bump = step_waves(dip=0.030), step_waves(bump=0.045)
+    assert figures.load_step(dip, "rise", RISE_AT, END)["deviation_mv"] == pytest.approx(30, abs=0.1)
+    assert figures.load_step(bump, "fall", RISE_AT, END)["deviation_mv"] == pytest.approx(45, abs=0.1)
+    # a rise bench that sees only an overshoot has no undershoot to report, and the other way round
+    assert figures.load_step(bump, "rise", RISE_AT, END)["deviation_mv"] == pytest.approx(0, abs=0.1)
+    assert figures.load_step(dip, "fall", RISE_AT, END)["deviation_mv"] == pytest.approx(0, abs=0.1)
+
+
+def test_step_follows_the_phase():
+    waves = step_waves(dip=0.040, step=RISE_AT + 5e-9)
+    late = figures.load_step(waves, "rise", RISE_AT + 5e-9, END)
+    assert late["recovery_ns"] == pytest.approx(100 * math.log(40 / 12), abs=0.5)
+    early = figures.load_step(waves, "rise", RISE_AT, END)
+    assert early["recovery_ns"] == pytest.approx(late["recovery_ns"] + 5, abs=0.5)
 
 
 def test_recovery_counts_a_late_excursion():
-    time = grid(3.4e-6)
-    vout = step_output(time, 0.040, 0.020)
-    late = (time > 1.6e-6) & (time < 1.61e-6)
-    vout[late] -= 0.020
-    result = figures.load_step({"time": time, "vout": vout}, 1.0e-6, 2.2e-6, 3.4e-6)
-    assert result["recovery_rise_ns"] == pytest.approx(610, abs=1)
+    waves = step_waves(dip=0.040)
+    late = (waves["time"] > 0.85e-6) & (waves["time"] < 0.86e-6)
+    waves["vout"][late] -= 0.020
+    assert figures.load_step(waves, "rise", RISE_AT, END)["recovery_ns"] == pytest.approx(610, abs=1)
 
 
 def test_recovery_against_the_final_mean_with_ripple():
-    time = grid(3.4e-6)
-    vout = 1.2 + ripple(time, 0.006)
-    vout[time >= 1.0e-6] -= 0.010  # a new level, not a deviation to recover from
-    result = figures.load_step({"time": time, "vout": vout}, 1.0e-6, 2.2e-6, 3.4e-6)
-    assert result["recovery_rise_ns"] == pytest.approx(0, abs=0.1)
-    assert result["dev_rise_mv"] == pytest.approx(16, abs=0.2)
+    waves = step_waves()
+    waves["vout"] = 1.2 + ripple(waves["time"], 0.006)
+    waves["vout"][waves["time"] >= RISE_AT] -= 0.010  # a new level, not a deviation to recover from
+    result = figures.load_step(waves, "rise", RISE_AT, END)
+    assert result["recovery_ns"] == pytest.approx(0, abs=0.1)
+    assert result["deviation_mv"] == pytest.approx(16, abs=0.2)
+
+
+def test_output_still_out_at_the_end_gives_the_whole_run():
+    waves = step_waves(dip=0.040)
+    time = waves["time"]
+    late = time > 1.0e-6
+    waves["vout"][late] = 1.2 - 0.4e6 * (time[late] - 1.0e-6)  # 20 mV below the final mean at the end
+    assert figures.load_step(waves, "rise", RISE_AT, END)["recovery_ns"] == pytest.approx(1000, abs=0.1)
+
+
+# trip and pump
+
+def pumped(direction, trip_ns=8.0, on=((9.0, 39.0), (60.0, 70.0)), current=0.15, step=RISE_AT):
+    """A step whose comparator trips trip_ns after it and whose pump is on over the given spans."""
+    rise = direction == "rise"
+    waves = step_waves(dip=0.040 if rise else 0.0, bump=0.0 if rise else 0.040, step=step)
+    time = waves["time"]
+    comparator = "below_h" if rise else "above_h"
+    waves[comparator] = pulse(time, step + trip_ns * 1e-9, step + 60e-9, 3.3)
+    for start, stop in on:
+        for name, rail in (("src_en_h" if rise else "snk_en_h", 3.3), ("vddl_src_en" if rise else "vddl_snk_en", 1.2)):
+            waves[name] = waves[name] + pulse(time, step + start * 1e-9, step + stop * 1e-9, rail)
+        waves["i_pump"] = waves["i_pump"] + pulse(time, step + start * 1e-9, step + stop * 1e-9,
+                                                  current if rise else -current)
+    return waves
+
+
+def test_trip_and_pump_of_a_rise():
+    result = figures.pump_action(pumped("rise"), "rise", RISE_AT, END, 1.2)
+    assert result["trip_ns"] == pytest.approx(8.0, abs=0.01)
+    # one cycle centred on the trip, 3 to 13 ns after the step, of -40 mV exp(-t/100 ns)
+    expected = -40 * 100 / 10 * (math.exp(-3 / 100) - math.exp(-13 / 100))
+    assert result["trip_mv"] == pytest.approx(expected, abs=0.05)
+    assert result["pump_on_ns"] == pytest.approx(40, abs=0.01)
+    assert result["pump_nc"] == pytest.approx(0.15 * 40, abs=0.01)
+
+
+def test_trip_and_pump_of_a_fall():
+    result = figures.pump_action(pumped("fall", trip_ns=5.0, on=((6.0, 21.0),)), "fall", RISE_AT, END, 1.2)
+    assert result["trip_ns"] == pytest.approx(5.0, abs=0.01)
+    expected = 40 * 100 / 10 * (math.exp(0) - math.exp(-10 / 100))
+    assert result["trip_mv"] == pytest.approx(expected, abs=0.05)
+    assert result["pump_on_ns"] == pytest.approx(15, abs=0.01)
+    assert result["pump_nc"] == pytest.approx(-0.15 * 15, abs=0.01)
+
+
+def test_pump_reads_the_enable_of_its_direction():
+    waves = pumped("rise")
+    waves["below_h"], waves["above_h"] = waves["above_h"], waves["below_h"]
+    with pytest.raises(figures.BadInput):
+        figures.pump_action(waves, "rise", RISE_AT, END, 1.2)
+    waves["below_h"] = waves["above_h"]
+    result = figures.pump_action(waves, "fall", RISE_AT, END, 1.2)
+    assert result["pump_on_ns"] == pytest.approx(0, abs=1e-6)
+
+
+def test_trip_at_the_phase():
+    waves = pumped("rise", step=RISE_AT + 5e-9)
+    assert figures.pump_action(waves, "rise", RISE_AT + 5e-9, END, 1.2)["trip_ns"] == pytest.approx(8.0, abs=0.01)
+
+
+def test_comparator_high_before_the_step_fails():
+    waves = pumped("rise")
+    waves["below_h"] = np.full_like(waves["time"], 3.3)
+    with pytest.raises(figures.BadInput):
+        figures.pump_action(waves, "rise", RISE_AT, END, 1.2)
+
+
+def test_comparator_that_never_trips_fails():
+    waves = pumped("rise")
+    waves["below_h"] = np.zeros_like(waves["time"])
+    with pytest.raises(figures.BadInput):
+        figures.pump_action(waves, "rise", RISE_AT, END, 1.2)
+
+
+# enables at mid-rail
+
+@pytest.mark.parametrize("name, rail", [("vddl_src_en", 1.2), ("vddl_snk_en", 1.2), ("src_en_h", 3.3), ("snk_en_h", 3.3)])
+def test_enable_at_mid_rail_fails(name, rail):
+    waves = pumped("rise")
+    time = waves["time"]
+    waves[name] = np.where((time > 0.5e-6) & (time < 0.502e-6), rail / 2, waves[name])
+    with pytest.raises(figures.BadInput):
+        figures.pump_action(waves, "rise", RISE_AT, END, 1.2)
+    with pytest.raises(figures.BadInput):
+        figures.check_enables(waves)
+
+
+def test_short_stay_at_mid_rail_passes():
+    waves = pumped("rise")
+    time = waves["time"]
+    waves["src_en_h"] = np.where((time > 0.5e-6) & (time < 0.5008e-6), 1.65, waves["src_en_h"])
+    figures.check_enables(waves)
+
+
+def test_slow_edge_counts_as_mid_rail():
+    time = np.linspace(0, 10e-9, 1001)
+    ramp = np.clip((time - 2e-9) / 2e-9, 0, 1)  # 1.6 ns between 10% and 90%
+    assert figures.longest_stretch(time, (ramp - 0.1) / 0.8) == pytest.approx(1.6e-9, rel=1e-3)
+    quick = np.clip((time - 2e-9) / 1e-9, 0, 1)
+    assert figures.longest_stretch(time, (quick - 0.1) / 0.8) == pytest.approx(0.8e-9, rel=1e-3)
+
+
+def test_mid_rail_measured_against_the_rail_at_the_time():
+    waves = pumped("rise")
+    time = waves["time"]
+    # 1.85 V is 56% of a 3.3 V rail but 92% of a rail that has sagged to 2.0 V
+    waves["v_avin"] = np.where((time > 0.5e-6) & (time < 0.51e-6), 2.0, 3.3)
+    waves["src_en_h"] = np.where((time > 0.5e-6) & (time < 0.51e-6), 1.85, waves["src_en_h"])
+    figures.check_enables(waves)
+    waves["src_en_h"] = np.where((time > 0.5e-6) & (time < 0.51e-6), 1.0, waves["src_en_h"])
+    with pytest.raises(figures.BadInput):
+        figures.check_enables(waves)
+
+
+def test_run_that_stopped_early_fails(tmp_path, capsys):
+    waves = full_step()
+    stopped = waves["time"] > 0.5e-6
+    for name in waves:
+        if name != "time":
+            waves[name] = np.where(stopped, 0.0, waves[name])
+    write(tmp_path, waves)
+    assert figures.main(["load_rise", "--folder", str(tmp_path)]) == 1
+    assert "pump_on_ns" not in printed(capsys)
+
+
+def test_high_time_and_charge():
+    time = grid(100e-9)
+    value = pulse(time, 20e-9, 50e-9, 1.0, edge=2e-9)
+    assert figures.high_time(time, value, 0.5, 0, 100e-9) == pytest.approx(30e-9, rel=1e-6)
+    assert figures.high_time(time, value, 0.5, 30e-9, 100e-9) == pytest.approx(20e-9, rel=1e-6)
+    assert figures.integral(time, value, 0, 100e-9) == pytest.approx(30e-9, rel=1e-6)
 
 
 # steady state
 
-def steady_waves(time, pvin_ma=60.0, avin_ma=1.5, vout=1.2, iload=0.15):
+def steady_waves(time, pvin_ma=60.0, avin_ma=1.5, vout=1.2, iload=0.15, pgnd=0.0):
     return {
         "time": time, "vout": np.full_like(time, vout) + ripple(time, 0.005), "iload": np.full_like(time, iload),
-        "v_pvin": np.full_like(time, 3.3), "i_pvin": np.full_like(time, pvin_ma * 1e-3),
+        "v_pvin": np.full_like(time, 3.3), "v_pgnd": np.full_like(time, pgnd), "i_pvin": np.full_like(time, pvin_ma * 1e-3),
         "v_avin": np.full_like(time, 3.3), "i_avin": np.full_like(time, avin_ma * 1e-3),
         "v_vddl": np.full_like(time, 1.2), "i_vddl": np.full_like(time, 0.0),
     }
 
 
-def test_steady_efficiency_error_and_ripple():
-    time = grid(1.5e-6)
-    result = figures.steady(steady_waves(time, vout=1.212), 1.0e-6, 1.5e-6, 1.2)
+def test_steady_efficiency_error_ripple_and_controller_current():
+    time = grid(0.35e-6)
+    result = figures.steady(steady_waves(time, vout=1.212), 0.25e-6, 0.35e-6, 1.2)
     assert result["efficiency_pct"] == pytest.approx(100 * 1.212 * 0.15 / (3.3 * 0.0615), rel=2e-3)
     assert result["vout_error_pct"] == pytest.approx(1.0, abs=0.01)
     assert result["ripple_mv"] == pytest.approx(10, abs=0.1)
+    assert result["controller_ma"] == pytest.approx(1.5, abs=1e-6)
+
+
+def test_steady_power_at_pvin_is_taken_against_pgnd():
+    time = grid(0.35e-6)
+    result = figures.steady(steady_waves(time, pgnd=0.1), 0.25e-6, 0.35e-6, 1.2)
+    assert result["pin_mw"] == pytest.approx(3.2 * 60 + 3.3 * 1.5, rel=1e-6)
 
 
 def test_steady_error_sign_and_setting():
-    time = grid(1.5e-6)
-    low = figures.steady(steady_waves(time, vout=0.99), 1.0e-6, 1.5e-6, 1.0)
+    time = grid(0.35e-6)
+    low = figures.steady(steady_waves(time, vout=0.99), 0.25e-6, 0.35e-6, 1.0)
     assert low["vout_error_pct"] == pytest.approx(-1.0, abs=0.01)
 
 
+@pytest.mark.parametrize("slope", [20e3, -20e3])
+def test_drift_over_the_window(slope):
+    time = grid(0.35e-6)
+    waves = {"time": time, "vout": 1.2 + ripple(time, 0.006) + slope * time}
+    # one-cycle averages centred 90 ns apart, at 20 mV/us
+    assert figures.drift(waves, 0.25e-6, 0.35e-6)["drift_mv"] == pytest.approx(1.8, abs=0.01)
+
+
+def test_drift_of_a_steady_output_with_ripple_is_zero():
+    time = grid(0.35e-6)
+    waves = {"time": time, "vout": 1.2 + ripple(time, 0.006)}
+    assert figures.drift(waves, 0.25e-6, 0.35e-6)["drift_mv"] == pytest.approx(0, abs=1e-3)
+
+
 def test_pump_fires_counts_both_enables():
-    time = grid(1.5e-6)
-    source = np.where((time > 1.1e-6) & (time < 1.12e-6), 1.2, 0.0)
-    sink = np.where(((time > 1.2e-6) & (time < 1.21e-6)) | ((time > 1.3e-6) & (time < 1.31e-6)), 1.2, 0.0)
-    result = figures.pump_fires({"time": time, "src_en": source, "snk_en": sink}, 1.0e-6, 1.5e-6, 0.6)
-    assert result["pump_fires"] == 3
-    swapped = figures.pump_fires({"time": time, "src_en": sink, "snk_en": source}, 1.0e-6, 1.5e-6, 0.6)
-    assert swapped["pump_fires"] == 3
+    time = grid(0.35e-6)
+    waves = quiet_logic(time) | {"time": time}
+    waves["src_en_h"] = pulse(time, 0.26e-6, 0.28e-6, 3.3)
+    waves["snk_en_h"] = pulse(time, 0.30e-6, 0.31e-6, 3.3) + pulse(time, 0.32e-6, 0.33e-6, 3.3)
+    assert figures.pump_fires(waves, 0.25e-6, 0.35e-6)["pump_fires"] == 3
+    waves["src_en_h"], waves["snk_en_h"] = waves["snk_en_h"], waves["src_en_h"]
+    assert figures.pump_fires(waves, 0.25e-6, 0.35e-6)["pump_fires"] == 3
+    assert figures.pump_fires(waves, 0.29e-6, 0.35e-6)["pump_fires"] == 2
+
+
+def test_pump_fires_fails_on_an_unknown_enable():
+    time = grid(0.35e-6)
+    waves = quiet_logic(time) | {"time": time}
+    waves["vddl_snk_en"] = np.full_like(time, 0.6)
+    with pytest.raises(figures.BadInput):
+        figures.pump_fires(waves, 0.25e-6, 0.35e-6)
 
 
 def test_stress_picks_the_largest_of_unequal_values():
@@ -130,19 +327,64 @@ def test_stress_picks_the_largest_of_unequal_values():
     assert figures.stress(reverse, 0, 100e-9)["hs_vds_max_v"] == pytest.approx(3.7)
 
 
+# VDDL side
+
+def test_vddl_side_maxima_and_excess():
+    time = grid(100e-9)
+    waves = quiet_logic(time) | {"time": time}
+    waves["vddl_clk"] = pulse(time, 20e-9, 25e-9, 1.35)
+    waves["v_vddl"] = np.where((time > 60e-9) & (time < 61e-9), 1.15, 1.2)
+    result = figures.vddl_side(waves, 0, 100e-9)
+    assert result["vddl_max_clk_v"] == pytest.approx(1.35)
+    assert result["vddl_max_en_v"] == pytest.approx(1.2)
+    assert result["vddl_max_above_v"] == pytest.approx(0)
+    # the clock's 150 mV above VDDL beats EN's 50 mV above the sagging VDDL
+    assert result["vddl_excess_mv"] == pytest.approx(150, abs=1e-6)
+    waves["v_vddl"] = np.where((time > 60e-9) & (time < 61e-9), 0.95, 1.2)
+    assert figures.vddl_side(waves, 0, 100e-9)["vddl_excess_mv"] == pytest.approx(250, abs=1e-6)
+
+
+def test_vddl_excess_of_each_net():
+    time = grid(100e-9)
+    for net in figures.VDDL_NETS:
+        waves = quiet_logic(time) | {"time": time}
+        waves[f"vddl_{net}"] = pulse(time, 40e-9, 45e-9, 1.3)
+        result = figures.vddl_side(waves, 0, 100e-9)
+        assert result[f"vddl_max_{net}_v"] == pytest.approx(1.3)
+        assert result["vddl_excess_mv"] == pytest.approx(100, abs=1e-6)
+
+
+# start-up
+
 def test_settle_from_enable():
-    time = grid(2.5e-6)
+    time = grid(1.8e-6)
     vout = np.where(time < 100e-9, 0.0, 1.2 * (1 - np.exp(-(time - 100e-9) / 200e-9)))
-    settled, final = figures.settle({"time": time, "vout": vout}, 100e-9, 2.5e-6)
-    assert final == pytest.approx(1.2, abs=1e-4)
-    assert settled == pytest.approx(200 * math.log(50), abs=1)
+    settled, final = figures.settle({"time": time, "vout": vout}, 100e-9, 1.8e-6)
+    assert final == pytest.approx(1.2, abs=1e-3)
+    # 1.2 (1 - exp(-t/200 ns)) reaches 98% of the final average
+    assert settled == pytest.approx(-200 * math.log(1 - 0.98 * final / 1.2), abs=0.5)
+
+
+def test_settle_too_slow_for_the_run_fails():
+    time = grid(1.8e-6)
+    vout = np.where(time < 100e-9, 0.0, 1.2 * (1 - np.exp(-(time - 100e-9) / 500e-9)))
+    with pytest.raises(figures.BadInput):
+        figures.settle({"time": time, "vout": vout}, 100e-9, 1.8e-6)
+
+
+def test_settle_inside_the_last_cycles_fails():
+    time = grid(1.8e-6)
+    vout = np.where((time > 1.7e-6) & (time < 1.702e-6), 1.15, 1.2)
+    vout[time < 100e-9] = 0
+    with pytest.raises(figures.BadInput):
+        figures.settle({"time": time, "vout": vout}, 100e-9, 1.8e-6)
 
 
 # loop gain
 
-def loop_waves(crossover, margin, tones=(3.125e6, 6.25e6, 12.5e6)):
+def loop_waves(crossover, margin, tones=figures.LOOP_TONES):
     """x = injected tones; y = -T x with |T| = crossover / f and the given margin everywhere."""
-    time = grid(1.64e-6)
+    time = grid(1.0e-6)
     x = np.zeros_like(time)
     y = np.zeros_like(time)
     for frequency in tones:
@@ -154,54 +396,94 @@ def loop_waves(crossover, margin, tones=(3.125e6, 6.25e6, 12.5e6)):
 
 
 def test_loop_gain_known_crossover_and_margin():
-    result = figures.loop_gain(loop_waves(8e6, 55), (3.125e6, 6.25e6, 12.5e6), 1.0e-6, 1.64e-6)
+    result = figures.loop_gain(loop_waves(8e6, 55), figures.LOOP_TONES, figures.LOOP_START, 1.0e-6)
     assert result["crossover_mhz"] == pytest.approx(8, rel=0.01)
     assert result["phase_margin_deg"] == pytest.approx(55, abs=0.5)
 
 
 def test_loop_gain_sign_of_the_margin():
-    low = figures.loop_gain(loop_waves(5e6, 20), (3.125e6, 6.25e6, 12.5e6), 1.0e-6, 1.64e-6)
-    high = figures.loop_gain(loop_waves(5e6, 80), (3.125e6, 6.25e6, 12.5e6), 1.0e-6, 1.64e-6)
+    low = figures.loop_gain(loop_waves(5e6, 20), figures.LOOP_TONES, figures.LOOP_START, 1.0e-6)
+    high = figures.loop_gain(loop_waves(5e6, 80), figures.LOOP_TONES, figures.LOOP_START, 1.0e-6)
     assert low["phase_margin_deg"] == pytest.approx(20, abs=0.5)
     assert high["phase_margin_deg"] == pytest.approx(80, abs=0.5)
-    unstable = figures.loop_gain(loop_waves(5e6, -10), (3.125e6, 6.25e6, 12.5e6), 1.0e-6, 1.64e-6)
+    unstable = figures.loop_gain(loop_waves(5e6, -10), figures.LOOP_TONES, figures.LOOP_START, 1.0e-6)
     assert unstable["phase_margin_deg"] == pytest.approx(-10, abs=0.5)
 
 
 def test_loop_gain_without_a_crossing_fails():
     with pytest.raises(figures.BadInput):
-        figures.loop_gain(loop_waves(50e6, 60), (3.125e6, 6.25e6, 12.5e6), 1.0e-6, 1.64e-6)
+        figures.loop_gain(loop_waves(50e6, 60), figures.LOOP_TONES, figures.LOOP_START, 1.0e-6)
 
 
-# bad input
+def test_loop_gain_without_a_crossing_still_prints_the_tones(tmp_path, capsys):
+    waves = loop_waves(2e6, 60)
+    write(tmp_path, waves | quiet_logic(waves["time"]) | power_stage(waves["time"]))
+    assert figures.main(["loop_gain", "--folder", str(tmp_path)]) == 1
+    result = printed(capsys)
+    assert "crossover_mhz" not in result
+    # |T| = 2 MHz / 3.125 MHz
+    assert float(result["gain_3p12mhz_db"]) == pytest.approx(20 * math.log10(2 / 3.125), abs=0.05)
+
+
+# the command
+
+def full_step(direction="rise"):
+    waves = pumped(direction)
+    return waves | power_stage(waves["time"])
+
+
+def printed(capsys):
+    return dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n") if line)
+
 
 def test_missing_file_fails(tmp_path):
-    assert figures.main(["load_step", "--folder", str(tmp_path)]) == 1
+    assert figures.main(["load_rise", "--folder", str(tmp_path)]) == 1
 
 
 def test_garbled_file_fails(tmp_path):
-    (tmp_path / "load_step.txt").write_text("time vout\n0 1.2\n1e-9 abc\n2e-9 1.2\n")
-    assert figures.main(["load_step", "--folder", str(tmp_path)]) == 1
+    (tmp_path / "waves.txt").write_text("time vout\n0 1.2\n1e-9 abc\n2e-9 1.2\n")
+    assert figures.main(["load_rise", "--folder", str(tmp_path)]) == 1
 
 
-def test_missing_vector_fails(tmp_path):
-    time = grid(3.4e-6)
-    write(tmp_path / "load_step.txt", {"time": time, "v_out": np.full_like(time, 1.2)})
-    assert figures.main(["load_step", "--folder", str(tmp_path)]) == 1
+def test_missing_vector_fails(tmp_path, capsys):
+    waves = full_step()
+    del waves["i_pump"]
+    write(tmp_path, waves)
+    assert figures.main(["load_rise", "--folder", str(tmp_path)]) == 1
+    assert "pump_nc" not in printed(capsys)
 
 
 def test_short_run_fails(tmp_path):
-    time = grid(2.0e-6)
-    write(tmp_path / "load_step.txt", {"time": time, "vout": np.full_like(time, 1.2)})
-    assert figures.main(["load_step", "--folder", str(tmp_path)]) == 1
+    waves = full_step()
+    short = waves["time"] <= 1.0e-6
+    write(tmp_path, {name: value[short] for name, value in waves.items()})
+    assert figures.main(["load_rise", "--folder", str(tmp_path)]) == 1
 
 
-def test_command_prints_figures(tmp_path, capsys):
-    time = grid(3.4e-6)
-    waves = {"time": time, "vout": step_output(time, 0.040, 0.025), "v_pvin": np.full_like(time, 3.3),
-             "v_pgnd": np.zeros_like(time), "v_sw": np.full_like(time, 1.2), "v_pg": np.full_like(time, 3.3),
-             "v_ng": np.zeros_like(time)}
-    write(tmp_path / "load_step.txt", waves)
-    assert figures.main(["load_step", "--folder", str(tmp_path)]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
-    assert float(printed["dev_rise_mv"]) == pytest.approx(40, abs=0.2)
+def test_command_prints_the_step_figures(tmp_path, capsys):
+    write(tmp_path, full_step())
+    assert figures.main(["load_rise", "--folder", str(tmp_path)]) == 0
+    result = printed(capsys)
+    assert float(result["deviation_mv"]) == pytest.approx(40, abs=0.2)
+    assert float(result["trip_ns"]) == pytest.approx(8, abs=0.05)
+    assert float(result["pump_on_ns"]) == pytest.approx(40, abs=0.05)
+    assert float(result["vddl_excess_mv"]) == pytest.approx(0, abs=1e-3)
+    assert "hs_vds_max_v" in result
+
+
+def test_command_takes_the_phase(tmp_path, capsys):
+    waves = pumped("rise", step=RISE_AT + 5e-9)
+    write(tmp_path, waves | power_stage(waves["time"]))
+    assert figures.main(["load_rise", "--folder", str(tmp_path), "--phase-ns", "5"]) == 0
+    assert float(printed(capsys)["trip_ns"]) == pytest.approx(8, abs=0.05)
+
+
+def test_command_with_an_enable_at_mid_rail_fails(tmp_path, capsys):
+    waves = full_step()
+    time = waves["time"]
+    waves["vddl_src_en"] = np.where((time > 0.6e-6) & (time < 0.61e-6), 0.6, waves["vddl_src_en"])
+    write(tmp_path, waves)
+    assert figures.main(["load_rise", "--folder", str(tmp_path)]) == 1
+    result = printed(capsys)
+    assert "pump_on_ns" not in result and "pump_nc" not in result and "trip_ns" not in result
+    assert float(result["deviation_mv"]) == pytest.approx(40, abs=0.2)

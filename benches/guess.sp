@@ -1,0 +1,341 @@
+* operating point of the speed bench (steady_150 at tt, 1.2 V), saved by make guess
+.nodeset v(vin_board)=3.3
+.nodeset v(vin_cap)=3.29997
+.nodeset v(vin_esr)=3.29997
+.nodeset v(pvin_wire)=3.29997
+.nodeset v(pvin_meter)=3.29997
+.nodeset v(pvin)=3.29997
+.nodeset v(pgnd)=-0.00112161
+.nodeset v(pgnd_wire)=-0.00112161
+.nodeset v(avin_wire)=3.29981
+.nodeset v(avin_meter)=3.29981
+.nodeset v(avin)=3.29981
+.nodeset v(vddl_board)=1.2
+.nodeset v(vddl_wire)=1.2
+.nodeset v(vddl_meter)=1.2
+.nodeset v(vddl)=1.2
+.nodeset v(vbg_source)=1.2
+.nodeset v(vbg)=1.19919
+.nodeset v(clk_source)=0
+.nodeset v(clk)=1.3685e-09
+.nodeset v(en_source)=1.2
+.nodeset v(en)=1.2
+.nodeset v(vsel_source)=1.2
+.nodeset v(vsel)=1.2
+.nodeset v(por_source)=0
+.nodeset v(por_n)=1.3588e-09
+.nodeset v(xdut.xcontroller.xclock_gate.net4)=1.2
+.nodeset v(xdut.xcontroller.xclock_gate.net2)=2.56991e-08
+.nodeset v(xdut.xcontroller.clk_gated)=1.05555e-07
+.nodeset v(xdut.xcontroller.xup_clk.inb)=1.2
+.nodeset v(xdut.xcontroller.xup_clk.inbuf)=6.76123e-08
+.nodeset v(xdut.xcontroller.xup_clk.qb)=3.2998
+.nodeset v(xdut.xcontroller.xup_clk.q)=1.88653e-10
+.nodeset v(xdut.clk_h)=7.72309e-10
+.nodeset v(xdut.xcontroller.xup_en.inb)=9.15523e-08
+.nodeset v(xdut.xcontroller.xup_en.inbuf)=1.2
+.nodeset v(xdut.xcontroller.xup_en.qb)=1.88651e-10
+.nodeset v(xdut.xcontroller.xup_en.q)=3.29981
+.nodeset v(xdut.en_h)=3.29979
+.nodeset v(xdut.xcontroller.xup_vsel.inb)=9.15522e-08
+.nodeset v(xdut.xcontroller.xup_vsel.inbuf)=1.2
+.nodeset v(xdut.xcontroller.xup_vsel.qb)=1.88651e-10
+.nodeset v(xdut.xcontroller.xup_vsel.q)=3.29981
+.nodeset v(xdut.xcontroller.vsel_h)=3.29981
+.nodeset v(xdut.xcontroller.xup_src.inb)=1.2
+.nodeset v(xdut.xcontroller.src_en)=7.58998e-08
+.nodeset v(xdut.xcontroller.xup_src.inbuf)=6.76123e-08
+.nodeset v(xdut.xcontroller.xup_src.qb)=3.2998
+.nodeset v(xdut.xcontroller.xup_src.q)=1.88653e-10
+.nodeset v(xdut.src_en_h)=7.7231e-10
+.nodeset v(xdut.xcontroller.xup_snk.inb)=1.2
+.nodeset v(xdut.xcontroller.snk_en)=7.58998e-08
+.nodeset v(xdut.xcontroller.xup_snk.inbuf)=6.76123e-08
+.nodeset v(xdut.xcontroller.xup_snk.qb)=3.2998
+.nodeset v(xdut.xcontroller.xup_snk.q)=1.88653e-10
+.nodeset v(xdut.snk_en_h)=7.7231e-10
+.nodeset v(xdut.xcontroller.xbias.enb)=9.70019e-10
+.nodeset v(xdut.xcontroller.xbias.pb)=2.05139
+.nodeset v(xdut.xcontroller.xbias.nb)=0.923662
+.nodeset v(xdut.xcontroller.xbias.su)=0.0551342
+.nodeset v(xdut.xcontroller.xbias.rdy)=0.160441
+.nodeset v(xdut.xcontroller.xbias.rs)=0.141942
+.nodeset v(xdut.xcontroller.xbias.xrs.dt)=0
+.nodeset v(xdut.xcontroller.ib_ea)=2.24431
+.nodeset v(xdut.xcontroller.ib_pwm)=2.24432
+.nodeset v(xdut.xcontroller.ib_win_a)=2.24431
+.nodeset v(xdut.xcontroller.ib_win_b)=2.24431
+.nodeset v(xdut.ib_pump)=2.24432
+.nodeset v(xdut.xcontroller.ib_ramp)=2.24432
+.nodeset v(xdut.xcontroller.xbias.g1)=3.2998
+.nodeset v(xdut.xcontroller.xbias.g2)=3.2998
+.nodeset v(xdut.xcontroller.xbias.okb)=3.2998
+.nodeset v(xdut.xcontroller.xbias.okn)=9.69994e-10
+.nodeset v(xdut.xcontroller.xbias.t)=3.29971
+.nodeset v(xdut.xcontroller.xbias.xct.1)=3.29971
+.nodeset v(xdut.xcontroller.xbias.ti)=9.70369e-10
+.nodeset v(xdut.bias_ok)=3.2998
+.nodeset v(vout_s)=1.19999
+.nodeset v(xdut.xcontroller.sense)=0.599989
+.nodeset v(xdut.xcontroller.xsense.xrt.dt)=0
+.nodeset v(xdut.xcontroller.xsense.xrb.dt)=0
+.nodeset v(xdut.xcontroller.xsense.xct.1)=1.19999
+.nodeset v(xdut.xcontroller.xsense.xcb.1)=0.599989
+.nodeset v(xdut.xcontroller.xwindow.xladder.t73)=0.608155
+.nodeset v(xdut.xcontroller.xwindow.xladder.xrt.dt)=0
+.nodeset v(xdut.xcontroller.xwindow.xladder.t72)=0.599819
+.nodeset v(xdut.xcontroller.xwindow.xladder.xr73.dt)=0
+.nodeset v(xdut.xcontroller.xwindow.xladder.t71)=0.591484
+.nodeset v(xdut.xcontroller.xwindow.xladder.xr72.dt)=0
+.nodeset v(xdut.xcontroller.xwindow.xladder.t61)=0.508138
+.nodeset v(xdut.xcontroller.xwindow.xladder.xr71.dt)=0
+.nodeset v(xdut.xcontroller.xwindow.xladder.t60)=0.499804
+.nodeset v(xdut.xcontroller.xwindow.xladder.xr61.dt)=0
+.nodeset v(xdut.xcontroller.xwindow.xladder.t59)=0.491469
+.nodeset v(xdut.xcontroller.xwindow.xladder.xr60.dt)=0
+.nodeset v(xdut.xcontroller.xwindow.xladder.bot)=0.000569171
+.nodeset v(xdut.xcontroller.xwindow.xladder.xrb.dt)=0
+.nodeset v(xdut.xcontroller.xwindow.xladder.vselb)=9.69958e-10
+.nodeset v(xdut.xcontroller.xwindow.vhi)=0.608154
+.nodeset v(xdut.xcontroller.vset)=0.599818
+.nodeset v(xdut.xcontroller.xwindow.vlo)=0.591484
+.nodeset v(xdut.xcontroller.xwindow.xladder.xchi.1)=0.608154
+.nodeset v(xdut.xcontroller.xwindow.xladder.xclo.1)=0.591484
+.nodeset v(xdut.xcontroller.xwindow.xabove.enb)=5.56497e-10
+.nodeset v(xdut.xcontroller.xwindow.xabove.out1)=0.141249
+.nodeset v(xdut.xcontroller.xwindow.xabove.tail1)=1.8493
+.nodeset v(xdut.xcontroller.xwindow.xabove.tail3)=2.98437
+.nodeset v(xdut.xcontroller.xwindow.xabove.c1)=1.56495
+.nodeset v(xdut.xcontroller.xwindow.xabove.c2)=1.53862
+.nodeset v(xdut.xcontroller.xwindow.xabove.n1)=1.27946
+.nodeset v(xdut.xcontroller.xwindow.xabove.n2)=1.21146
+.nodeset v(xdut.xcontroller.xwindow.xabove.k)=0.694517
+.nodeset v(xdut.xcontroller.xwindow.xabove.xr1.dt)=0
+.nodeset v(xdut.xcontroller.xwindow.xabove.xr2.dt)=0
+.nodeset v(xdut.xcontroller.xwindow.xabove.s2)=0.469615
+.nodeset v(xdut.xcontroller.xwindow.xabove.m1)=1.61329
+.nodeset v(xdut.xcontroller.xwindow.xabove.m2)=1.97019
+.nodeset v(xdut.xcontroller.xwindow.xabove.kp)=2.19311
+.nodeset v(xdut.xcontroller.xwindow.xabove.xr3.dt)=0
+.nodeset v(xdut.xcontroller.xwindow.xabove.xr4.dt)=0
+.nodeset v(xdut.xcontroller.xwindow.xabove.xcf1.1)=1.61329
+.nodeset v(xdut.xcontroller.xwindow.xabove.xcf2.1)=1.97019
+.nodeset v(xdut.xcontroller.xwindow.xabove.d1)=1.9558
+.nodeset v(xdut.xcontroller.xwindow.xabove.o2)=3.2998
+.nodeset v(xdut.xcontroller.above_h)=8.16914e-10
+.nodeset v(xdut.xcontroller.xwindow.xbelow.enb)=5.56497e-10
+.nodeset v(xdut.xcontroller.xwindow.xbelow.out1)=0.132674
+.nodeset v(xdut.xcontroller.xwindow.xbelow.tail1)=1.84303
+.nodeset v(xdut.xcontroller.xwindow.xbelow.tail3)=2.98285
+.nodeset v(xdut.xcontroller.xwindow.xbelow.c1)=1.56553
+.nodeset v(xdut.xcontroller.xwindow.xbelow.c2)=1.53812
+.nodeset v(xdut.xcontroller.xwindow.xbelow.n1)=1.28088
+.nodeset v(xdut.xcontroller.xwindow.xbelow.n2)=1.2101
+.nodeset v(xdut.xcontroller.xwindow.xbelow.k)=0.69452
+.nodeset v(xdut.xcontroller.xwindow.xbelow.xr1.dt)=0
+.nodeset v(xdut.xcontroller.xwindow.xbelow.xr2.dt)=0
+.nodeset v(xdut.xcontroller.xwindow.xbelow.s2)=0.469954
+.nodeset v(xdut.xcontroller.xwindow.xbelow.m1)=1.60648
+.nodeset v(xdut.xcontroller.xwindow.xbelow.m2)=1.97679
+.nodeset v(xdut.xcontroller.xwindow.xbelow.kp)=2.19307
+.nodeset v(xdut.xcontroller.xwindow.xbelow.xr3.dt)=0
+.nodeset v(xdut.xcontroller.xwindow.xbelow.xr4.dt)=0
+.nodeset v(xdut.xcontroller.xwindow.xbelow.xcf1.1)=1.60648
+.nodeset v(xdut.xcontroller.xwindow.xbelow.xcf2.1)=1.97679
+.nodeset v(xdut.xcontroller.xwindow.xbelow.d1)=1.96557
+.nodeset v(xdut.xcontroller.xwindow.xbelow.o2)=3.2998
+.nodeset v(xdut.xcontroller.below_h)=8.16912e-10
+.nodeset v(xdut.xcontroller.xdown_above.inb)=3.29981
+.nodeset v(xdut.xcontroller.xdown_above.qb)=1.2
+.nodeset v(xdut.xcontroller.xdown_above.q)=4.03095e-08
+.nodeset v(xdut.xcontroller.xdown_above.qi)=1.2
+.nodeset v(xdut.xcontroller.above)=7.71161e-08
+.nodeset v(xdut.xcontroller.xdown_below.inb)=3.29981
+.nodeset v(xdut.xcontroller.xdown_below.qb)=1.2
+.nodeset v(xdut.xcontroller.xdown_below.q)=4.03095e-08
+.nodeset v(xdut.xcontroller.xdown_below.qi)=1.2
+.nodeset v(xdut.xcontroller.below)=7.71161e-08
+.nodeset v(xdut.xcontroller.xlogic.xbuf_clk.net1)=1.2
+.nodeset v(xdut.xcontroller.xlogic.clk_b)=5.91591e-08
+.nodeset v(xdut.xcontroller.xlogic.xbuf_por.net1)=1.2
+.nodeset v(xdut.xcontroller.xlogic.por_b)=5.91591e-08
+.nodeset v(xdut.xcontroller.xlogic.xbuf_en.net1)=8.78727e-08
+.nodeset v(xdut.xcontroller.xlogic.en_b)=1.2
+.nodeset v(xdut.xcontroller.xlogic.xbuf_vsel.net1)=8.78727e-08
+.nodeset v(xdut.xcontroller.xlogic.vsel_b)=1.2
+.nodeset v(xdut.xcontroller.xlogic.xbuf_above.net1)=1.2
+.nodeset v(xdut.xcontroller.xlogic.above_b)=5.91591e-08
+.nodeset v(xdut.xcontroller.xlogic.xbuf_below.net1)=1.2
+.nodeset v(xdut.xcontroller.xlogic.below_b)=5.91591e-08
+.nodeset v(xdut.xcontroller.xlogic.src_a)=0
+.nodeset v(xdut.xcontroller.xlogic.snk_a)=0
+.nodeset v(xdut.xcontroller.xlogic.xbuf_src.net1)=1.2
+.nodeset v(xdut.xcontroller.xlogic.xbuf_snk.net1)=1.2
+.nodeset v(xdut.xcontroller.xsoft_start.run_b)=1.91567e-09
+.nodeset v(xdut.xcontroller.xsoft_start.mid)=9.57832e-10
+.nodeset v(xdut.xcontroller.xsoft_start.run)=3.29981
+.nodeset v(xdut.xcontroller.xsoft_start.ramp)=0.599805
+.nodeset v(xdut.xcontroller.xsoft_start.xrss.dt)=0
+.nodeset v(xdut.xcontroller.vref)=0.599805
+.nodeset v(xdut.xcontroller.xsoft_start.xcss.1)=0.599805
+.nodeset v(xdut.xcontroller.xerror_amp.enb)=4.78907e-10
+.nodeset v(xdut.xcontroller.xerror_amp.vbpc)=1.69184
+.nodeset v(xdut.xcontroller.xerror_amp.vbn)=0.983623
+.nodeset v(xdut.xcontroller.xerror_amp.vbnc)=1.29611
+.nodeset v(xdut.xcontroller.xerror_amp.tail)=1.3731
+.nodeset v(xdut.xcontroller.xerror_amp.fold1)=0.436508
+.nodeset v(xdut.xcontroller.xerror_amp.fold2)=0.418618
+.nodeset v(xdut.xcontroller.fb)=0.599992
+.nodeset v(xdut.xcontroller.xerror_amp.mir)=2.22952
+.nodeset v(xdut.xcontroller.xerror_amp.src1)=2.81969
+.nodeset v(xdut.xcontroller.xerror_amp.src2)=2.81374
+.nodeset v(xdut.xcontroller.xcompensator.xr1.dt)=0
+.nodeset v(xdut.xcontroller.xcompensator.xrb.dt)=0
+.nodeset v(xdut.xcontroller.xcompensator.r3)=1.19999
+.nodeset v(xdut.xcontroller.xcompensator.xr3.dt)=0
+.nodeset v(xdut.xcontroller.xcompensator.xc3.1)=1.19999
+.nodeset v(xdut.xcontroller.xcompensator.xr2.dt)=0
+.nodeset v(xdut.xcontroller.xcompensator.xc1.1)=1.18345
+.nodeset v(xdut.xcontroller.xcompensator.xc2.1)=1.17845
+.nodeset v(xdut.xcontroller.xramp.enb)=4.78927e-10
+.nodeset v(xdut.xcontroller.xramp.pref)=2.27571
+.nodeset v(xdut.xcontroller.xramp.nb)=0.895015
+.nodeset v(xdut.xcontroller.xramp.gate)=2.77787
+.nodeset v(xdut.xcontroller.xramp.tap)=1.66011
+.nodeset v(xdut.xcontroller.xramp.xrda.dt)=0
+.nodeset v(xdut.xcontroller.xramp.dbot)=0.0205196
+.nodeset v(xdut.xcontroller.xramp.xrdb.dt)=0
+.nodeset v(xdut.xcontroller.xramp.otail)=0.736552
+.nodeset v(xdut.xcontroller.xramp.oa)=2.3978
+.nodeset v(xdut.xcontroller.xramp.follow)=1.65621
+.nodeset v(xdut.xcontroller.xramp.xrv.dt)=0
+.nodeset v(xdut.xcontroller.xramp.xcr.1)=1.6606
+.nodeset v(xdut.xcontroller.xramp.xcf.1)=0.862
+.nodeset v(xdut.xcontroller.xramp.pulse)=7.28223e-10
+.nodeset v(xdut.xcontroller.xramp.d1)=3.2998
+.nodeset v(xdut.xcontroller.xramp.g1)=1.94398e-10
+.nodeset v(xdut.xcontroller.xramp.d2)=3.29977
+.nodeset v(xdut.xcontroller.xramp.xrd.dt)=0
+.nodeset v(xdut.xcontroller.xramp.xcd.1)=3.29977
+.nodeset v(xdut.xcontroller.xramp.d3)=5.72992e-10
+.nodeset v(xdut.xcontroller.xramp.d4)=3.29981
+.nodeset v(xdut.xcontroller.xramp.pulse_b)=3.29981
+.nodeset v(xdut.xcontroller.xramp.na1)=3.75902e-10
+.nodeset v(xdut.xcontroller.xramp.na2)=1.87951e-10
+.nodeset v(xdut.xcontroller.xpwm.enb)=4.78927e-10
+.nodeset v(xdut.xcontroller.xpwm.a)=0.0142685
+.nodeset v(xdut.xcontroller.xpwm.b)=1.08815
+.nodeset v(xdut.xcontroller.xpwm.single)=3.29981
+.nodeset v(xdut.xcontroller.xpwm.tail)=2.32111
+.nodeset v(xdut.xcontroller.xpwm.pm)=2.03022
+.nodeset v(xdut.xcontroller.xpwm.sb)=8.11419e-10
+.nodeset v(xdut.pwm)=3.29981
+.nodeset v(xdut.xdriver.ck1)=3.29981
+.nodeset v(xdut.xdriver.ck2)=8.56711e-10
+.nodeset v(xdut.xdriver.bd1)=3.29981
+.nodeset v(xdut.xdriver.xcbd1.1)=3.29981
+.nodeset v(xdut.xdriver.bd2)=9.09522e-10
+.nodeset v(xdut.xdriver.xcbd2.1)=9.09522e-10
+.nodeset v(xdut.xdriver.bd3)=3.29981
+.nodeset v(xdut.xdriver.xcbd3.1)=3.29981
+.nodeset v(xdut.xdriver.ckd)=9.09522e-10
+.nodeset v(xdut.xdriver.ckdn)=3.29981
+.nodeset v(xdut.xdriver.blkn)=3.29981
+.nodeset v(xdut.xdriver.bkx)=4.27652e-11
+.nodeset v(xdut.xdriver.blank)=8.38493e-10
+.nodeset v(xdut.xdriver.setn)=3.29981
+.nodeset v(xdut.xdriver.stx)=0.00057461
+.nodeset v(xdut.xdriver.set)=8.38489e-10
+.nodeset v(xdut.xdriver.lx)=3.29981
+.nodeset v(xdut.xdriver.q)=8.99898e-10
+.nodeset v(xdut.xdriver.lxp)=3.29981
+.nodeset v(xdut.xdriver.lq1)=0.0325069
+.nodeset v(xdut.xdriver.lq2)=0.0264332
+.nodeset v(xdut.xdriver.qn)=3.29981
+.nodeset v(xdut.xdriver.enan)=2.60261e-09
+.nodeset v(xdut.xdriver.ea1)=1.73508e-09
+.nodeset v(xdut.xdriver.ea2)=8.67538e-10
+.nodeset v(xdut.xdriver.ena)=3.29981
+.nodeset v(xdut.xdriver.fy)=1.77158e-09
+.nodeset v(xdut.xdriver.fyp)=3.29981
+.nodeset v(xdut.xdriver.ffp)=3.2999
+.nodeset v(xdut.xdriver.hsn)=3.29981
+.nodeset v(xdut.xdriver.hr1)=2.27713e-11
+.nodeset v(xdut.xdriver.lsn)=1.22954e-09
+.nodeset v(xdut.xdriver.lr1)=8.19691e-10
+.nodeset v(xdut.xdriver.lr2)=4.0984e-10
+.nodeset v(xdut.xdriver.hf1)=9.09516e-10
+.nodeset v(xdut.xdriver.xchf1.1)=9.09516e-10
+.nodeset v(xdut.xdriver.hf2)=3.29981
+.nodeset v(xdut.xdriver.xchf2.1)=3.29981
+.nodeset v(xdut.xdriver.hf3)=9.09522e-10
+.nodeset v(xdut.xdriver.xchf3.1)=9.09522e-10
+.nodeset v(xdut.xdriver.hfd)=3.29981
+.nodeset v(xdut.xdriver.hfb)=7.07686e-10
+.nodeset v(xdut.xdriver.hfb1)=0.015336
+.nodeset v(xdut.xdriver.lf1)=3.29981
+.nodeset v(xdut.xdriver.xclf1.1)=3.29981
+.nodeset v(xdut.xdriver.lf2)=9.09522e-10
+.nodeset v(xdut.xdriver.xclf2.1)=9.09522e-10
+.nodeset v(xdut.xdriver.lf3)=3.29981
+.nodeset v(xdut.xdriver.xclf3.1)=3.29981
+.nodeset v(xdut.xdriver.lfd)=9.09522e-10
+.nodeset v(xdut.xdriver.lfb)=3.29981
+.nodeset v(xdut.xdriver.lfb1)=3.29981
+.nodeset v(xdut.xdriver.th1)=-0.00112161
+.nodeset v(xdut.xdriver.th2)=3.29997
+.nodeset v(xdut.xdriver.thp)=-0.00112161
+.nodeset v(xdut.xdriver.thn)=-0.00112161
+.nodeset v(xdut.pg)=3.29997
+.nodeset v(sw)=-0.0659828
+.nodeset v(xdut.xdriver.nh)=0.0277607
+.nodeset v(xdut.xdriver.fbh)=-0.00112161
+.nodeset v(xdut.xdriver.ngl)=-0.00112161
+.nodeset v(xdut.xdriver.fhn)=3.29997
+.nodeset v(xdut.xdriver.fhx)=0.00354814
+.nodeset v(xdut.xdriver.tl1)=3.29997
+.nodeset v(xdut.xdriver.tl2)=-0.00112161
+.nodeset v(xdut.xdriver.tl3)=3.29997
+.nodeset v(xdut.xdriver.tlp)=-0.00112161
+.nodeset v(xdut.xdriver.tln)=-0.00112161
+.nodeset v(xdut.xdriver.pl)=3.29999
+.nodeset v(xdut.xdriver.fbln)=-0.00112161
+.nodeset v(xdut.xdriver.pghn)=-0.00112161
+.nodeset v(xdut.xdriver.pgh)=3.29997
+.nodeset v(xdut.xdriver.fln)=-0.00112161
+.nodeset v(xdut.xdriver.flx)=-0.00112161
+.nodeset v(xdut.xdriver.fl2)=3.29997
+.nodeset v(xdut.xswitches.xcd.1)=3.29997
+.nodeset v(xdut.xswitches.dc)=-0.00112161
+.nodeset v(xdut.xswitches.xrd.dt)=0
+.nodeset v(xdut.xpump.vbn)=1.05733
+.nodeset v(xdut.xpump.vbp)=1.86886
+.nodeset v(xdut.xpump.xcbn.1)=1.05733
+.nodeset v(xdut.xpump.xcbp.1)=3.29997
+.nodeset v(xdut.xpump.pd)=3.29997
+.nodeset v(pump)=1.20001
+.nodeset v(xdut.xpump.gs)=3.29997
+.nodeset v(xdut.xpump.nd)=-0.00112161
+.nodeset v(xdut.xpump.gk)=-0.00112161
+.nodeset v(xdut.xpump.srcn)=3.29981
+.nodeset v(xdut.xpump.sa1)=2.80174e-11
+.nodeset v(xdut.xpump.snkn)=3.29981
+.nodeset v(xdut.xpump.ka1)=2.80174e-11
+.nodeset v(xdut.xpump.s1)=-0.00112161
+.nodeset v(xdut.xpump.s2)=3.29997
+.nodeset v(xdut.xpump.s3)=-0.00112161
+.nodeset v(xdut.xpump.k1)=-0.00112161
+.nodeset v(xdut.xpump.k2)=3.29997
+.nodeset v(xdut.xavin_decap.xc.1)=3.29981
+.nodeset v(xdut.xavin_decap.mid)=0
+.nodeset v(xdut.xavin_decap.xr.dt)=0
+.nodeset v(xdut.xvddl_decap.xc.1)=1.2
+.nodeset v(xdut.xvddl_decap.mid)=0
+.nodeset v(xdut.xvddl_decap.xr.dt)=0
+.nodeset v(lout_in)=1.27045
+.nodeset v(out_wire)=1.27045
+.nodeset v(pump_wire)=1.19999
+.nodeset v(load_return)=0
+.nodeset v(vsense)=1.19999
+.nodeset v(inject1)=1.19999
+.nodeset v(inject2)=1.19999
