@@ -197,7 +197,7 @@
 .nodeset v(xdut.xcontroller.xcompensator.xr2.dt)=0
 .nodeset v(xdut.xcontroller.xcompensator.xc1.1)=1.18345
 .nodeset v(xdut.xcontroller.xcompensator.xc2.1)=1.17845
-.nodeset v(xdut.xcontroller.xramp.enb)=4.78927e-10
+.nodeset v(xdut.xcontroller.xramp.enb)=4.78926e-10
 .nodeset v(xdut.xcontroller.xramp.pref)=2.27571
 .nodeset v(xdut.xcontroller.xramp.nb)=0.895015
 .nodeset v(xdut.xcontroller.xramp.gate)=2.77787
@@ -230,6 +230,10 @@
 .nodeset v(xdut.xcontroller.xpwm.pm)=2.03022
 .nodeset v(xdut.xcontroller.xpwm.sb)=8.11419e-10
 .nodeset v(xdut.pwm)=3.29981
+.nodeset v(xdut.xcontroller.xfeedforward.fs)=6.27578e-09
+.nodeset v(xdut.xcontroller.xfeedforward.xrs.dt)=0
+.nodeset v(xdut.xcontroller.xfeedforward.fk)=1.19961
+.nodeset v(xdut.xcontroller.xfeedforward.xrk.dt)=0
 .nodeset v(xdut.xdriver.ck1)=3.29981
 .nodeset v(xdut.xdriver.ck2)=8.56711e-10
 .nodeset v(xdut.xdriver.bd1)=3.29981
@@ -241,7 +245,7 @@
 .nodeset v(xdut.xdriver.ckd)=9.09522e-10
 .nodeset v(xdut.xdriver.ckdn)=3.29981
 .nodeset v(xdut.xdriver.blkn)=3.29981
-.nodeset v(xdut.xdriver.bkx)=4.27652e-11
+.nodeset v(xdut.xdriver.bkx)=4.27653e-11
 .nodeset v(xdut.xdriver.blank)=8.38493e-10
 .nodeset v(xdut.xdriver.setn)=3.29981
 .nodeset v(xdut.xdriver.stx)=0.00057461
@@ -260,7 +264,7 @@
 .nodeset v(xdut.xdriver.fyp)=3.29981
 .nodeset v(xdut.xdriver.ffp)=3.2999
 .nodeset v(xdut.xdriver.hsn)=3.29981
-.nodeset v(xdut.xdriver.hr1)=2.27713e-11
+.nodeset v(xdut.xdriver.hr1)=2.27714e-11
 .nodeset v(xdut.xdriver.lsn)=1.22954e-09
 .nodeset v(xdut.xdriver.lr1)=8.19691e-10
 .nodeset v(xdut.xdriver.lr2)=4.0984e-10
@@ -318,9 +322,9 @@
 .nodeset v(xdut.xpump.nd)=-0.00112161
 .nodeset v(xdut.xpump.gk)=-0.00112161
 .nodeset v(xdut.xpump.srcn)=3.29981
-.nodeset v(xdut.xpump.sa1)=2.80174e-11
+.nodeset v(xdut.xpump.sa1)=2.80176e-11
 .nodeset v(xdut.xpump.snkn)=3.29981
-.nodeset v(xdut.xpump.ka1)=2.80174e-11
+.nodeset v(xdut.xpump.ka1)=2.80176e-11
 .nodeset v(xdut.xpump.s1)=-0.00112161
 .nodeset v(xdut.xpump.s2)=3.29997
 .nodeset v(xdut.xpump.s3)=-0.00112161
