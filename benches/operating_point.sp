@@ -12,7 +12,9 @@
 .param il_start={iout_start + (vsel > 0.5 ? 37m : -8.5m) + 0.25*iout_start}
 .param cap_start={setting + (vsel > 0.5 ? 4.9m : 4.5m)}
 .param eao_start={(vsel > 0.5 ? 1.1341 : 1.0729) + 0.329*iout_start}
-.param eao_edge=-5m
+* At 3.6 V and 200 mA the operating point fails with EAO 5 mV below the integrator, and converges
+* with it 15 mV below. The other converter starts keep 5 mV.
+.param eao_edge={vdd > 3.45 && iout_start > 0.175 ? -15m : -5m}
 .param floor_start=0.862
 .param ramp_start={floor_start + 0.242*vdd}
 
@@ -26,5 +28,8 @@
 .ic v(xdut.xdriver.flag)={vdd} v(xdut.ng)={vdd}
 
 * ngspice often fails to find this operating point from its own zero start, so it starts from a
-* saved one (make guess writes it).
+* saved one (make guess writes it). The point is saved at the 1.2 V setting, and at 1.0 V it
+* keeps the operating point from converging, so that setting starts from zero.
+.if (vsel > 0.5)
 .include guess.sp
+.endif

@@ -121,10 +121,63 @@ Window comparator offset
    bring it to 1.4 mV. About -1 mV of systematic offset came from unequal drain voltages in the
    PMOS output mirror and was nulled by narrowing one side.
 
-Window comparator budget (open)
-   The comparator draws 174 uA against 150 uA, its rise delay at 10 mV overdrive is 2.60 ns against
-   2.5 ns (3.05 ns at ss_hot), and its offset is 1.4 mV sigma against about 1 mV. Each attempt traded
-   one of the three for another.
+Window comparator tripping at -42 mV, 35 ns late (first cut)
+   In the first cut's converter run the window tripped only 42 mV below the setting, 35 ns after
+   the step. Three things added up: the taps stood 25 mV from the setting, the hysteresis sat on
+   the trip side, so it moved the trip point outward instead of the release point, and the
+   comparator took 2.6 ns at 10 mV of overdrive, more at 5 mV. The comparator is now a three-stage
+   design with its hysteresis on the release side (a small PMOS from OUT into the losing
+   input-stage node), the ladder has 144 units with taps one unit (16.7 mV at the output) from the
+   setting, and the sense divider's lower capacitor was retuned to the new input (2.23 pF, lag
+   0.043 ns).
+
+Hysteresis current while disabled
+   The first three-stage cut drew 124 uA with EN_H low. The disable now pulls IB to AVIN, which
+   holds every PMOS tail off, and clamps OUT1 low, which would otherwise float with its mirror
+   off.
+
+Input pair length
+   At 0.5 um the pair's offset was set by the kit's length mismatch rather than by its area, so a
+   wider pair bought little. The pair is 200 um by 0.8 um (160 um2), which gives 1.30 mV sigma over
+   24 samples at tt.
+
+Positive feedback bistable at ss_cold
+   Cross-coupling capacitors of 38 fF from each second-stage output to the opposite input-stage
+   node made the comparator bistable at ss_cold: the loop gain passed one and the output stayed
+   where it was. They are now 24 fF.
+
+Second-stage load headroom
+   With the second-stage loads returned to a fixed bias, M1 and M2 left TAIL3 without headroom at
+   3.0 V. They now hang from a PMOS diode (KP) that follows AVIN.
+
+Threshold filters dragged by SENSE
+   Each comparator's input capacitance (about 380 fF) and its gate-drain charge kick the threshold
+   nets when SENSE moves fast. The VHI and VLO filters are 3 pF each.
+
+Window ADC operating point at ff_cold
+   The block bench of the window ADC did not find its operating point at ff_cold with both
+   comparators inside their hysteresis. The bench now enables the window 20 ns into the run, from
+   an operating point with the comparators off.
+
+Window comparator speed against offset and current (open, three attempts)
+   The specification's window rows ask for a trip within 2 ns at 5 mV overdrive, an offset whose
+   3 sigma plus the ripple trough stays inside the taps, and at most 150 uA. Each attempt traded
+   the delay against the offset at about the same current (block bench at tt, 24 samples):
+
+   ==========================================  ============  ============  ========
+   Input pair                                  Trip at 5 mV  Offset sigma  Current
+   ==========================================  ============  ============  ========
+   Attempt 1: 8.7 um x 0.45 um                 2.34 ns       1.49 mV       141 uA
+   Attempt 2: 13 um x 0.45 um, 160 x 0.8 pair  2.57 ns       1.32 mV       141 uA
+   Attempt 3 (kept): 200 um x 0.8 um           2.70 ns       1.30 mV       141 uA
+   Longer still: 0.9 um                        3.05 ns       1.20 mV       141 uA
+   ==========================================  ============  ============  ========
+
+   None reaches 2 ns: the input pair's gate capacitance, which the offset needs, is what the tail
+   current must slew. The kept design trips in 2.70 ns and releases in 2.78 ns at tt (3.19 ns at
+   ss_hot, 2.40 ns at ff_cold) and trips 2.45 ns into a 3 ns excursion. On a 1.8 mV/ns ramp at the
+   output the window ADC trips at +22.2 and -21.5 mV against 20 mV, with the static trip at +17.2
+   and -17.2 mV. The delay rows stand open.
 
 BIAS_OK too early
    BIAS_OK rose at 14.5 ns, during a 2.5 times current overshoot of the start-up. The start-up kick
@@ -156,6 +209,14 @@ Directed test started unreset
    The test held EN low from time zero, which gives no falling edge, so every register stayed
    unknown. The test now drives EN from unknown to low. The reset test in Icarus, which fails on any
    unknown output, is still to come.
+
+Pump for one cycle after a VSEL change
+   The directed test looked at the enables only at a few instants after each VSEL edge. Watched
+   at every change, the source or sink pump was on for exactly one clock period after each of the
+   40 changes: in the cycle in which the synchronised VSEL differs from its last value, the
+   combinational block had already lifted and the pumps were not yet disarmed. The block now lasts
+   through that cycle, and the test watches the enables continuously from the VSEL edge until the
+   block is disarmed.
 
 Converter integration
 ---------------------
@@ -195,3 +256,135 @@ Efficiency below 65% (attempt 1, measured)
 Controller current at the limit
    The AVIN current while regulating 150 mA is 2.0007 mA against 2 mA. The driver's latch,
    blanking and dead-time logic take 0.40 mA of it, against a 0.2 mA share in the budget.
+
+Pump logic unknown when a run starts enabled (design review, finding 28)
+   pump_control's reset synchroniser was cleared only by EN low, so a bench that started with EN
+   high left every register unknown, and the DAC bridge turned an unknown enable into 0 V: the
+   figures counted an undecided pump as an idle one. pump_control now also takes POR_N, a
+   power-on reset from the always-on domain, which every converter bench holds low for the first
+   25 ns; the bridge turns an unknown into half of VDDL, and the figure script fails on any enable
+   between the rails. The reset test in Icarus, with EN low and with EN high at time zero, counts 2
+   unknown outputs on the former logic and 0 now.
+
+Comparator outputs shorted to the logic side (design review, finding 25)
+   The controller named the 3.3 V comparator outputs ABOVE and BELOW and the 1.2 V copies above and
+   below. SPICE folds case, so each pair was one net, and the AVIN-side comparator drove the VDDL
+   logic input directly. The AVIN-side nets are now ABOVE_H and BELOW_H, a unit test fails on any
+   two nets of one subcircuit whose names differ only in case, and every converter bench prints the
+   highest voltage on each VDDL-side net and its excess over VDDL (56 to 69 mV at tt).
+
+Converter runs started 40 to 70 mV from steady state
+   The inductor's initial current was ignored, because ngspice reads ic= of an inductor only with
+   uic, so every run spent its first few hundred ns settling and no figure could be read early.
+   The converter benches now start as a steady cycle does at its clock edge: the inductor current
+   comes from a start-up source, and the output capacitor, the amplifier's output, the
+   compensator's integrator, the ramp and the driver's start flag are set to their steady values.
+
+Operating point of the regulating converter
+   With those values set, ngspice still failed to find the operating point from its own zero start
+   in about half the runs. The benches now include a saved operating point as node sets, which
+   make guess writes from the log of the last make speed run. It is saved again after each
+   change of the netlist, because with the pump feed-forward added and the saved point without its
+   four nodes, load_rise at ss_hot failed its operating point (singular matrix in the bias block),
+   and it converged once the point was saved again. load_fall at ff_cold, which starts at 200 mA
+   and 3.6 V, failed its operating point with every saved point tried, and with none, and with more
+   gmin and source steps. It converges with EAO started 15 mV below the integrator instead of
+   5 mV, so that start is used there alone. The saved point belongs to the 1.2 V setting, and at
+   1.0 V it kept steady_150 at tt from converging, so the 1.0 V runs start from zero. That converges
+   at tt, but not at ss_hot, ss_cold or ff_cold, which a saved point of the 1.0 V setting should
+   mend.
+
+Trapezoidal method stopping at the capacitor ESR
+   Under the trapezoidal method the runs stopped with a time step too small at the node between a
+   board capacitor and its ESR, where the capacitor sat on the ground side. That node sat within
+   millivolts of ground, where its Newton tolerance is 1 uV. Each ESR now comes first, so the inner
+   node carries the capacitor's voltage.
+
+Trapezoidal method against gear (design review, finding 15)
+   The converter benches run the trapezoidal method at reltol 1e-3. It was checked once against
+   gear at reltol 1e-4 on a whole load_rise at tt, clock phase 0, with the first-cut window: the
+   peak deviation was 46.0176 mV against 46.0195 mV and the recovery 445.38 ns against 445.53 ns,
+   for 1091 s of CPU against 3223 s. The power-down bench stays on gear, because the trapezoidal
+   method read 0.47 uA there against 0.0225 uA.
+
+Run cost above 0.5 s per simulated ns (open, attempts recorded)
+   make speed runs 200 ns of steady_150 at tt and prints ngspice's own CPU time per simulated ns.
+   The first cut took 2.6 s per ns under gear at reltol 1e-4. The trapezoidal method at reltol
+   1e-3, KLU, merged resistor segments, one decoupling bank in the power stage and one on AVIN
+   brought it to 0.775 s, and 0.741 s with the redesigned window (make speed on 2026-12-23),
+   against 0.5 s:
+
+   - xtrtol of 2 saved a fifth of the iterations, but the load step stopped 258 ns after the step
+     with a time step too small at PVIN; rejected.
+   - chgtol of 1e-13 moved the output by 1.5 mV; rejected.
+   - tmax, abstol and itl4 changed neither the time points nor the iterations.
+
+   What remains is the device count: the driver has 134 MOS against the plan's 60, the level
+   shifters' input buffers add about 20 and the d_cosim buffers 32, and the ramp's one-shot 13.
+   The leaner driver is the next issue's; the row stands open until then. CPU time varies by about
+   25% from run to run on a loaded machine.
+
+Steady run drifting more than 2 mV (open)
+   Before the pump feed-forward, steady_150 at ss_hot and 1.2 V moved 2.37 mV across its measuring
+   window. With the kept design it moves 0.73 mV there, 1.69 mV at ss_cold and 0.22 mV at tt, but
+   2.79 mV at ff_cold. The start values are fitted at tt, and ff_cold at 3.6 V is furthest from
+   it; whether that is the cause has not been checked.
+
+Pump released before the loop carried the step (three attempts)
+   With the window re-cut, the pump fired 15 ns after the 20 to 200 mA step, at -17.2 mV, and the
+   first droop stayed within 27 mV, but the output did not recover: the pump held the output inside
+   the window, so the loop's integrator (R1 with C1, about 150 ns) saw almost no error, the pump
+   released, the output drooped again and tripped the window again. The loop parked with the
+   inductor carrying the load less the pump. load_rise at tt, clock phase 0, schematic, each a
+   whole run of the bench:
+
+   ===============================================  =========  ========  ===========  ==========
+   Attempt                                          Deviation  Recovery  Pump on      Pump charge
+   ===============================================  =========  ========  ===========  ==========
+   1: release at the window's hysteresis band       26.8 mV    987 ns    627 ns       101 nC
+   2: release tapered down over 16 cycles in logic  25.0 mV    none      770 ns       124 nC
+   3: pump enables into the integrator, 200 kohm    29.2 mV    395 ns    132 ns       11.0 nC
+   3: pump enables into the integrator, 400 kohm    25.0 mV    315 ns    93 ns        14.2 nC
+   3: pump enables into the integrator, 800 kohm    25.3 mV    455 ns    150 ns       22.6 nC
+   ===============================================  =========  ========  ===========  ==========
+
+   "None" means the output was still outside 12 mV of its final value at the end of the run, which
+   the bench reads as 1000 ns. The taper made it worse: a weaker pump for longer hid the error from
+   the integrator for longer. Attempt 3 adds pump_feedforward, a switched 400 kohm from FB to AGND
+   while the source pump is on (from VOUT_S into FB while the sink pump is on). Against R1 it reads
+   as an output 60 mV off, so the integrator keeps moving the duty while the pump holds, and the
+   loop carries the step sooner. The pump still fires more than once (6, 4 and 6 pulses at 200,
+   400 and 800 kohm), each pulse shorter than the last, and 400 kohm recovers soonest. These three runs
+   had the resistors on the FB side of the switches. The kept block has the switches on the FB
+   side, so that an idle branch loads the amplifier's input with one small drain.
+
+   With the switches moved and both branches at 400 kohm, load_rise at tt gave 25.0 mV and 345 ns,
+   but load_fall gave 32.1 mV and 835 ns: the integrator overshot after the falling step, and the
+   source and sink pumps took turns for most of the run. The sink branch was then varied, with
+   the source branch at 400 kohm (load_fall at tt, clock phase 0):
+
+   ==========================  =========  ========  =======  ===========
+   Sink branch                 Deviation  Recovery  Pump on  Pump charge
+   ==========================  =========  ========  =======  ===========
+   400 kohm                    32.1 mV    835 ns    164 ns   -7.6 nC
+   800 kohm                    33.3 mV    935 ns    260 ns   -17.7 nC
+   1.6 Mohm (kept)             20.4 mV    375 ns    71 ns    -11.3 nC
+   none                        21.7 mV    907 ns    578 ns   -88.6 nC
+   ==========================  =========  ========  =======  ===========
+
+   The recovery does not fall steadily with the resistor, because it ends at whichever pulse of the
+   pumps' exchange happens to be the last, so the kept value is the one that stopped the exchange,
+   not an optimum. The figures of the kept block at every corner and phase are in the README.
+
+Second droop after the rising step (open)
+   With the kept feed-forward, load_rise at tt droops again about 200 ns after the step, and
+   deeper than the first time: 47.3 mV at 455 ns against 25.1 mV at 265 ns (clock phase 0), 46.5 mV
+   against 29.8 mV at phase 5. The source pump's fourth pulse, held for two clock edges after the
+   trip, carries the output from the lower trip point past the upper one (+24 mV), which turns both
+   pumps off and fires the sink pump, and the loop answers the overshoot with a cycle of 20% duty.
+   With the inductor's 0.12 A/ns fall over that cycle the output drops 29 mV in 5 ns. Two causes
+   stand out: a pulse of two edges at 160 mA moves the output by more than the whole window once
+   the loop carries most of the load, and the feed-forward's share through R2 is given back at each
+   release (design review, R29). The row holds (47.3 mV against 50 mV), but the margin is small.
+   A release at the first clock edge after the comparator clears, and a feed-forward that outlasts
+   the pump, are the next attempts.

@@ -3,9 +3,12 @@ Design review
 
 The plan was reviewed before any circuit was drawn up, by working concrete cases through it by hand
 against the specification and its locked rows. A second reading of the plan added three more cases
-(R12 to R14). Each row gives the failing case, how serious it is, what the design does about it and
-which test or run covers it. "Here" means the test or run exists in this delivery; "to come" means it
-waits for a part that is not built yet, and the part stands in signoff/pending.
+(R12 to R14). The first cut was then read as netlists and waveforms and run at tt, and the revised
+power stage of the plan was read once more, which gave R15 to R28. The pump feed-forward, added to
+make the loop take a load step over from the pump, was read on its own, which gave R29 and R30. Each
+row gives the failing case, how serious it is, what the design does about it and which test or run
+covers it. "Here" means the test or run exists in this delivery; "to come" means it waits for a part
+that is not built yet, and the part stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -105,3 +108,83 @@ waits for a part that is not built yet, and the part stands in signoff/pending.
      - moderate
      - CLK is gated by EN on the VDDL side, ahead of the shifter and pump_control.
      - Power-down bench with CLK stopped and with CLK running (here).
+   * - R15
+     - The converter costs 2.8 s of CPU per simulated ns (gear at reltol 1e-4), so the load step, start-ups, loop gain and steady_200 had no figure in CI.
+     - serious
+     - Trapezoidal rule at the default reltol, checked once against gear at 1e-4 on a whole load_rise (0.002 mV apart); KLU; merged resistor segments outside the window ADC; benches that start at a steady cycle; the load step split into load_rise and load_fall of 1.25 us. The lean driver of the NMOS power stage is the next cut.
+     - make speed and the run-time table of the README (here, 0.80 s per ns against 0.5, and the plan's 0.25); load_rise and load_fall to their end in CI at every corner (here; at ss_hot, phase 5 ns, load_fall runs to its end but gives no figure); steady_200, start-ups and loop_gain to their end in CI (to come).
+   * - R16
+     - Efficiency is 54.4% at tt and the PMOS high side cannot reach 65% at ss_hot.
+     - serious
+     - NMOS high side on a boot rail, lean driver, loss breakdown in steady_150.
+     - Efficiency row at every corner and the breakdown (to come).
+   * - R17
+     - ngspice stops at ss_hot and ss_cold in the SW-released pull-down of the high-side final stage.
+     - serious
+     - SW drives only small detectors whose output is one logic edge.
+     - Every converter bench to its end at every corner (to come, with the lean driver).
+   * - R18
+     - The steady runs began 70 mV from steady state and reached their operating point only through the transient fallback.
+     - moderate
+     - Each regulating bench starts at a clock edge of a steady cycle, with the inductor current, output capacitor, amplifier output, integrating capacitor and ramp set, from a saved operating point.
+     - drift_mv on steady_150 and steady_200, held within 2 mV by a project row (here for steady_150, still missed at ff_cold; steady_200 to come).
+   * - R19
+     - The boot PMOS gated by the high-side gate empties the boot capacitor on every soft rising edge.
+     - serious
+     - Boot PMOS gated from a BOOT-SW copy of the low side's on state.
+     - boot_driver bench (to come).
+   * - R20
+     - The high side's release crosses the level shifter after SW has risen, so its body diode conducts 0.9 to 1.4 ns.
+     - serious
+     - The request crosses the shifter while the low side turns off; a BOOT-SW detector releases the final stage.
+     - boot_driver bench, diode time per rising edge (to come).
+   * - R21
+     - The ss_hot loss budget took a driver overhead of a fifth of the measured one and left out the decoupling and diode losses.
+     - serious
+     - Driver charge held to 50% of the switch gate charge; budget counts decoupling and diodes.
+     - Power-stage bench and steady_150 breakdown at ss_hot (to come).
+   * - R22
+     - 0.3 s per ns over 19 us per corner does not fit CI's time.
+     - moderate
+     - 0.25 s per ns and a bench set of 12.7 us per corner.
+     - make speed and the CI wall time in the README (here); the full bench set in CI (to come).
+   * - R23
+     - Hard fallback edges are routine in every start-up and would slew SW at 50 to 100 V/ns.
+     - moderate
+     - Hard edges go through a smaller fallback device.
+     - Start-up from 0 V at ff_cold, fastest SW slew (to come).
+   * - R24
+     - The controller current sits at its limit (2.0007 mA).
+     - moderate
+     - 1.7 mA budget with 0.25 mA for latch, detectors, shifters and monitor.
+     - Quiescent row on steady_150 at tt (here, still missed); the lean driver's logic (to come).
+   * - R25
+     - The window comparators' outputs and the logic inputs had names that differ only in case, so ngspice joined them and clamped the node at 1.57 V.
+     - serious
+     - AVIN-side outputs are ABOVE_H and BELOW_H; the VDDL side keeps above and below.
+     - tests/test_netlist_names.py on every netlist (here); every converter bench prints the highest voltage of each VDDL-side net, and a row holds the overshoot above VDDL to 150 mV on both load steps (here).
+   * - R26
+     - The window tripped 35 ns after the step at about -42 mV and the pump never fired; with the names mended, the pump released before the loop carried the step and the output drooped again.
+     - serious
+     - Taps re-cut to +-16.7 mV, hysteresis on the release side, a faster comparator, and pump_feedforward, which switches 400 kohm from FB to AGND (or from VOUT_S to FB) while a pump is on, so that the loop's integrator takes the step over while the pump holds.
+     - trip_ns, trip_mv and pump_on_ns on load_rise and load_fall with rows on the trip level and the pump's on-time (here); the comparator's delay at 5 mV overdrive (here, still missed); the pump_feedforward block bench (here); the peak deviation and recovery rows (here).
+   * - R27
+     - SW falls below -0.85 V on most falling edges and the high side sees 4.5 V from drain to source.
+     - serious
+     - Low-side release by SW in its own domain; diode conduction at most 0.1 ns per edge.
+     - Largest switch VDS printed by every converter bench (here); a row holding it to 4.0 V (to come).
+   * - R28
+     - pump_control stayed unknown in every bench that starts enabled, and the enables read as low.
+     - serious
+     - A power-on reset pin from the always-on domain (POR_N) resets the block as EN does, and the reset gates the enables directly. Every converter bench releases POR_N at 25 ns. An unknown enable leaves the cosimulation at mid-rail and fails the figures.
+     - logic_reset row, the reset test in Icarus with EN low and with EN high at time zero (here); the figure scripts' check of the enables (here).
+   * - R29
+     - The feed-forward current flows through R2 as well as C1, so EAO steps by about 21 mV when a branch switches on and gives that step back when the pump releases. In a block run of a 400 kohm branch, 47% of EAO's movement over a 30 ns pulse vanished at release, which is 61 mV of SW average at a modulator gain of 3.6, and the output can trip the window again.
+     - moderate
+     - The sink branch is 1.6 Mohm, a quarter of the source branch's current, because at 400 kohm the pumps took turns after the falling step. Holding the feed-forward past the pump's release, or injecting a matching current at the R2-C1 node, is not done.
+     - The recovery rows on load_rise and load_fall at both phases and every corner (here).
+   * - R30
+     - After each VSEL change while armed, the source or sink pump was on for exactly one clock period: in the cycle in which the synchronised VSEL differs from its last value, the combinational block had lifted and the pumps were not yet disarmed.
+     - minor
+     - The block lasts through that cycle.
+     - The directed logic test watches both enables continuously from each VSEL edge until the block is disarmed (here; it fails 40 of 40 changes on the former logic).

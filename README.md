@@ -4,20 +4,23 @@ peak-window is a synchronous buck converter IP for IHP SG13G2 that turns a 3.0 t
 1.2 V or 1.0 V core rail at 100 MHz. It is meant for a microcontroller core that sleeps most of the
 time and wakes straight into full load. A voltage-mode loop with a Type III-B compensator sets the
 output, and a window ADC of two continuous-time comparators fires a fixed current pump as soon as the
-output leaves a ±25 mV window, so the first tens of nanoseconds of a load step are not left to the
-loop alone. The filter is two bondwires (10 nH) and an external 100 nF capacitor.
+output leaves a window of one ladder unit (16.7 mV) around its setting, so the first tens of
+nanoseconds of a load step are not left to the loop alone. While a pump is on, pump_feedforward
+switches 400 kohm onto the amplifier's input, so that the integrator takes the step over while the
+pump holds the output. The filter is two bondwires (10 nH) and an external 100 nF capacitor.
 
-This is the first cut: every block is transistor-level SPICE on sg13_hv devices, the pump logic is
-SystemVerilog that runs inside ngspice through d_cosim, and nothing is drawn yet.
+Every block is transistor-level SPICE on sg13_hv devices, the pump logic is SystemVerilog that runs
+inside ngspice through d_cosim, and nothing is drawn yet. The power stage is still the first cut's
+PMOS high side; the NMOS stage of the plan comes next.
 
 ```
                  VBG ─► reference_ladder ─VSET─► soft_start ─VREF─► error_amplifier ─EAO─► pwm_comparator ─PWM─┐
                           │ VHI, VLO                                   ▲ FB                   ▲ RAMP            │
                           ▼                                        compensator ◄─ VOUT_S    ramp_generator      ▼
- VOUT_S ─► sense_divider ─SENSE─► window_comparator x2                                        ▲ CLK_H   dead_time_driver
-                                     │ ABOVE, BELOW                  CLK·EN ─► level_up ───────┘          │ PG, NG
+ VOUT_S ─► sense_divider ─SENSE─► window_comparator x2                 ▲ FB                   ▲ CLK_H   dead_time_driver
+                                     │ ABOVE_H, BELOW_H            pump_feedforward ◄─ SRC_EN_H, SNK_EN_H    │ PG, NG
                                      ▼ level_down                                                power_switches ─► SW
-     CLK·EN, EN, VSEL ─► pump_control (SystemVerilog, VDDL) ─SRC_EN, SNK_EN─► level_up ─► current_pump ─► PUMP
+ CLK·EN, EN, VSEL, POR_N ─► pump_control (SystemVerilog, VDDL) ─src_en, snk_en─► level_up ─► current_pump ─► PUMP
 
  Board: SW ─ 10 nH, 0.314 ohm ─ VOUT ─ 100 nF, 10 mohm.   PUMP ─ 1 nH ─ VOUT.   VOUT ─ sense line ─ VOUT_S.
 ```
@@ -34,51 +37,80 @@ SystemVerilog that runs inside ngspice through d_cosim, and nothing is drawn yet
 | VOUT_S | analog | Output sense |
 | VBG | analog | 1.2 V from a buffered bandgap |
 | CLK, EN, VSEL | 1.2 V logic | 100 MHz clock, enable, output select (high for 1.2 V) |
+| POR_N | 1.2 V logic | Power-on reset of the always-on domain, active low |
+
+pump_control is held in reset while EN or POR_N is low, and leaves it through two flops of CLK, so
+its enables are low and known however the chip comes up. The converter benches hold POR_N low for
+the first 25 ns of each run, as the chip's power-on sequence does.
 
 ## Results at the typical corner
 
 Figures are from the transistor-level schematic netlists (no layout exists yet), at tt, 3.3 V and
-27 C, as printed by `signoff sim signoff/peak_window.toml BENCH --corner tt` in the runs named in the
-last column. A dash means no figure yet, with the reason in the notes below the table.
+27 C, as printed by `signoff sim signoff/peak_window.toml BENCH --corner tt`, in the runs named in
+the last column. A dash means no figure yet, with the reason in the notes below the table.
 
 | Row | Limit | Typical figure | Run |
 |---|---|---|---|
-| Regulation at 150 mA, 1.2 V (regulation_typical, regulation) | ±1% (±2% over corners) | +0.08% (1.201 V) | A |
-| Regulation at 150 mA, 1.0 V | ±1% (±2% over corners) | +0.10% (1.001 V); efficiency there 51.4% | CI |
-| Efficiency at 150 mA, 1.2 V | at least 65% (72% stretch) | 54.4%, unmet | A |
-| Peak deviation, 20 to 200 mA and back | at most 50 mV (35 mV stretch) | — (1) | |
-| Recovery to 12 mV | at most 800 ns | — (1) | |
-| Ripple at 200 mA, with mismatch | at most 25 mV | — (1); 12.6 mV at 150 mA | A |
-| Pump pulses at a steady 200 mA | 0 | — (1); 0 at 150 mA | A |
+| Peak deviation, 20 to 200 mA, clock phase 0 / 5 ns | at most 50 mV (35 mV stretch) | 47.2 / 46.4 mV (first droop 25.1 / 29.8 mV) | A |
+| Peak deviation, 200 to 20 mA, phase 0 / 5 ns | at most 50 mV (35 mV stretch) | 20.3 / 31.0 mV | A |
+| Recovery to 12 mV, rising step, phase 0 / 5 ns | at most 800 ns | 475 / 370 ns | A |
+| Recovery to 12 mV, falling step, phase 0 / 5 ns | at most 800 ns | 345 / 890 ns, unmet at phase 5 | A |
+| Window trip after the rising step (trip_mv, trip_ns) | at least -20 mV | -17.2 mV 15.1 ns after the step (phase 0) | A |
+| Window trip after the falling step | at most 20 mV | +11.4 mV 10.8 ns after the step (phase 0) | A |
+| Pump on-time, rising / falling step, phase 0 | above zero | 133 ns (20.8 nC) / 71 ns (-11.2 nC) | A |
+| Highest VDDL-side net above VDDL, load steps | at most 150 mV | 59 to 69 mV | A |
+| Regulation at 150 mA, 1.2 V (regulation_typical, regulation) | ±1% (±2% over corners) | +0.042% (1.2005 V) | B |
+| Regulation at 150 mA, 1.0 V | ±1% (±2% over corners) | +0.043% (1.0004 V) | B |
+| Drift of the output across the steady window, 1.2 / 1.0 V | ±2 mV | 0.22 / 0.11 mV | B |
+| Efficiency at 150 mA, 1.2 V | at least 65% (72% stretch) | 54.4%, unmet; 51.3% at 1.0 V | B |
+| Controller current from AVIN | at most 2 mA | 2.0033 mA, unmet | B |
+| Ripple at 200 mA, with mismatch | at most 25 mV | — (1); 11.6 mV at 150 mA | B |
+| Pump pulses at a steady 200 mA | 0 | — (1) | |
 | Start-up to 2%, 20 mA, both settings | at most 2 us | — (1) | |
-| Controller current from AVIN | at most 2 mA | 2.0007 mA, unmet | A |
-| Power-down current, 85 C | at most 2 uA | 0.226 uA (0.225 uA with CLK running); 1.37 uA at ff | B, CI |
-| Phase margin | at least 45 deg | — (1); 60 deg predicted from the block benches | C |
-| Bias start-up | at most 200 ns | 56.8 ns | B |
-| Model agreement | at most 10 mV | — (2) | |
-| Logic bench, reset test, slack, routing | 0 failures, 0 unknown, slack at least 0, 0 violations | — (2) | |
+| Phase margin | at least 45 deg | — (1); 60 deg predicted from the block benches | D |
+| Power-down current, 85 C | at most 2 uA | 0.226 uA (0.226 uA with CLK running) | C |
+| Bias start-up | at most 200 ns | 56.8 ns | C |
+| Reset test in Icarus | 0 unknown outputs | 0 (EN low and EN high at time zero) | E |
+| Model agreement, logic bench, slack, routing | 0 failures, slack at least 0, 0 violations | — (2) | |
 
-Runs, all on 2026-12-22, from the schematic netlists at tt:
+The window ADC, from its block benches at tt (run F):
 
-- A: `signoff sim signoff/peak_window.toml steady_150 --corner tt --at vsel=1`, with the 1 us steady
-  deck that is committed (the controller current is the same run's AVIN average, which the quiescent
-  bench repeats).
-- B: `signoff sim signoff/peak_window.toml power_down bias_startup --corner tt`.
-- C: the compensator block bench, which multiplies the simulated amplifier and compensator by a
+| Figure | Limit | Typical |
+|---|---|---|
+| Static trip from the setting, above / below | at least ±16 mV | +17.1 / -17.2 mV |
+| Trip on a 1.8 mV/ns ramp, above / below | within ±20 mV | +22.2 / -21.5 mV, unmet |
+| Comparator delay at 5 mV overdrive, trip / release | at most 2 ns | 2.70 / 2.78 ns, unmet |
+| Trip inside a 3 ns excursion 5 mV past the trip point | at most 3 ns | 2.45 ns |
+| Hysteresis, on the release side | 3 to 6 mV | 4.09 mV |
+| Offset, systematic / sigma of 24 samples | ±0.5 mV / at most 1.4 mV | 0.09 / 1.30 mV |
+| Comparator current, enabled / disabled | at most 150 uA / 10 nA | 141 uA / 0.27 nA |
+
+Runs, all on 2026-12-23, from the schematic netlists of the commit that adds this table:
+
+- A: `signoff sim signoff/peak_window.toml load_rise --corner tt --at phase_ns=0,5`, and the same
+  for load_fall. The first droop of the rising step is the deepest point in the first 50 ns;
+  the peak comes from a second droop about 200 ns later (design notes, "Second droop after the
+  rising step").
+- B: `signoff sim signoff/peak_window.toml steady_150 --corner tt --at vsel=1`, and `vsel=0`.
+- C: `signoff sim signoff/peak_window.toml power_down bias_startup --corner tt`.
+- D: the compensator block bench, which multiplies the simulated amplifier and compensator by a
   written plant model with 3 ns of delay; it is a prediction, not the converter's loop gain.
-- CI: `bash .ci/run` on a clean clone of commit a405057, the same run that the run-time section
-  quotes; its figures land in `build/signoff/peak_window/report.json` and `spec/table.md`. At
-  ff_cold it gives +0.06% and +0.05% at 1.2 V and 1.0 V, with 49.3% efficiency at 1.2 V; at ss_hot
-  and ss_cold the steady runs stop with a time step too small in the driver.
+- E: `signoff sim signoff/peak_window.toml logic_reset`.
+- F: `signoff sim signoff/peak_window.toml window_comparator_bench window_adc_bench --corner tt`.
+
+At the other corners the same runs give, for the load steps: 17.9 to 40.6 mV and 139 to 502 ns on
+the rising step (ss_hot the deepest, 40.6 mV), and 7.4 to 40.3 mV and 299 to 463 ns on the falling
+step, with no figure at ss_hot, phase 5 ns, where the output sits above the window's upper trip
+before the step. The 1.2 V steady runs are within 0.33% at every corner (54.4 to 58.8% efficiency
+at tt, ss_hot and ss_cold, 48.7% at ff_cold); at 1.0 V the operating point fails at ss_hot, ss_cold
+and ff_cold.
 
 Notes:
 
-1. A transistor-level converter run costs about 2.6 s of CPU per simulated ns, so the 3.4 us load
-   step takes about 2.5 hours on one thread. CI caps the long benches (load_step, steady_200,
-   startup, startup_prebias, loop_gain) so that the whole run fits in CI's time; those rows stand in
-   `signoff/pending`. Their by-hand runs did not finish in this delivery: the first attempts ran out
-   of memory because every node was saved, and the pre-biased start stopped at 444 ns with a time
-   step too small in the driver.
+1. steady_200 (with mismatch), startup, startup_prebias and loop_gain are not run in CI yet,
+   because at about 0.8 s of CPU per simulated ns the whole set does not fit CI's time until the
+   lean driver lands. They run by hand through `sim/by_hand.toml`; their rows stand in
+   `signoff/pending`.
 2. Not built yet; see `signoff/pending`.
 
 ## Getting started
@@ -87,14 +119,22 @@ On a fresh machine of this project's kind (Debian with the IHP SG13G2 kit under 
 ngspice 45, Icarus Verilog, Yosys and `signoff` on the path), two commands do everything:
 
 ```
-make load-step      # builds the logic views, runs the typical load step and prints its figures
+make load-steps     # builds the logic views, runs load_rise and load_fall at tt and prints their figures
 bash .ci/run        # installs the Python packages, runs the tests and the whole sign-off
 ```
 
-`.ci/run` calls the test command, `make test`, which runs the unit tests of the measurement scripts
-and the logic, and then `signoff run signoff/peak_window.toml`. `make load-step` uses
-`sim/by_hand.toml`, the same configuration with the CI caps on the long converter benches lifted,
-so expect it to take about 2.5 hours on one thread.
+`.ci/run` calls the test command, `make test`, which runs the unit tests of the measurement scripts,
+the netlists and the logic, and then `signoff run signoff/peak_window.toml`. Other targets:
+
+| Target | What it does |
+|---|---|
+| `make load-steps` | load_rise and load_fall at tt, clock phases 0 and 5 ns (`PHASES=2.5,7.5` for the others), through `sim/by_hand.toml` |
+| `make speed` | 200 ns of steady_150 at tt, and the CPU seconds per simulated ns from ngspice's own account |
+| `make guess` | saves the operating point of the last `make speed` run into `benches/guess.sp`, which every regulating bench starts from; run it after each change of the converter's netlist |
+| `make blocks` | every block bench at tt, by hand, in `build/blocks` |
+
+`sim/by_hand.toml` adds the converter benches that CI does not run yet (steady_200, startup,
+startup_prebias, loop_gain), for `signoff sim sim/by_hand.toml BENCH --corner tt`.
 
 ## Sign-off
 
@@ -111,21 +151,31 @@ project's own rows.
 |---|---|
 | `ip/` | One SPICE subcircuit per block, and the levels above (window_adc, controller, peak_window) |
 | `rtl/` | pump_control in SystemVerilog |
-| `benches/` | Converter testbenches, with the board and package in `board.sp` |
+| `benches/` | Converter testbenches, with the board and package in `board.sp`, the start at a steady cycle in `operating_point.sp` and the simulator settings in `solver.sp` |
 | `benches/blocks/` | A short testbench per block |
 | `scripts/` | Figures from the converter waveforms, synthesis, and the gate-level netlist in SPICE |
-| `tests/` | Tests of the measurement scripts and the logic |
+| `tests/` | Tests of the measurement scripts, the netlists' names and the logic; their inputs in `tests/cases/` |
 | `doc/` | Design review and design notes |
 | `signoff/` | Sign-off configuration, locked limits and the open items |
 | `sim/` | ngspice start-up file and the by-hand configuration |
 
 ## Run time
 
-One converter run of the steady_150 bench (1 us simulated, about 500 transistors and the logic in
-Icarus) took 44 minutes on one thread at tt on 2026-12-22, with seven other runs on the 8-core
-machine, which is 2.6 s per simulated ns and above the 5-minute aim. The whole CI run's wall time is
-printed at its end by `.ci/run` (`CI wall time`). The clean-clone run of commit a405057 on
-2026-12-22 took 54 minutes of wall time on the 8-core machine, above the 40-minute aim, most of it
-in the twelve steady_150 runs and the quiescent run; the capped benches time out within a minute
-each. That run ended SIGNOFF FAIL only because the regulation row, which gives no figure at the slow
-corners, was not yet among the open items; the next commit lists it.
+A converter run costs its device count times its time points times its Newton iterations, and every
+device is evaluated at every iteration. `make speed` runs 200 ns of steady_150 at tt and prints
+ngspice's own CPU time per simulated ns: 0.80 s on 2026-12-23, with seven other runs on the 8-core
+machine, against an aim of 0.5 s (`run_cost` in `signoff/pending`). The CPU time of each converter
+bench at tt, from ngspice's "Transient analysis time" in the runs above:
+
+| Bench | Simulated | CPU at tt |
+|---|---|---|
+| load_rise, each phase | 1.25 us | 880 s |
+| load_fall, each phase | 1.25 us | 880 s |
+| steady_150, each setting | 0.35 us | 245 s |
+| steady_200 (by hand) | 0.35 us | 272 s |
+| startup, each setting (by hand) | 1.8 us | 1,100 s |
+| loop_gain (by hand) | 1 us | 763 s |
+
+The by-hand figures are from runs of 2026-12-23 made before the pump feed-forward was added. Run
+times vary by about a quarter from run to run on a loaded machine. The whole CI run's wall time is printed at its
+end by `.ci/run` (`CI wall time`).
