@@ -131,7 +131,7 @@ Window comparator tripping at -42 mV, 35 ns late (first cut)
    setting, and the sense divider's lower capacitor was retuned to the new input (2.23 pF, lag
    0.043 ns).
 
-Hysteresis current while disabled
+Comparator current while disabled
    The first three-stage cut drew 124 uA with EN_H low. The disable now pulls IB to AVIN, which
    holds every PMOS tail off, and clamps OUT1 low, which would otherwise float with its mirror
    off.
@@ -147,8 +147,9 @@ Positive feedback bistable at ss_cold
    where it was. They are now 24 fF.
 
 Second-stage load headroom
-   With the second-stage loads returned to a fixed bias, M1 and M2 left TAIL3 without headroom at
-   3.0 V. They now hang from a PMOS diode (KP) that follows AVIN.
+   The third stage's tail (TAIL3) runs out of headroom at 3.0 V unless the second stage's outputs
+   follow AVIN, so the second-stage loads hang from a PMOS diode (KP) on AVIN rather than from a
+   fixed level.
 
 Threshold filters dragged by SENSE
    Each comparator's input capacitance (about 380 fF) and its gate-drain charge kick the threshold
@@ -159,25 +160,25 @@ Window ADC operating point at ff_cold
    comparators inside their hysteresis. The bench now enables the window 20 ns into the run, from
    an operating point with the comparators off.
 
-Window comparator speed against offset and current (open, three attempts)
+Window comparator speed against offset (open, three attempts)
    The specification's window rows ask for a trip within 2 ns at 5 mV overdrive, an offset whose
    3 sigma plus the ripple trough stays inside the taps, and at most 150 uA. Each attempt traded
-   the delay against the offset at about the same current (block bench at tt, 24 samples):
+   the delay against the offset (block bench at tt, offset over 24 samples):
 
-   ==========================================  ============  ============  ========
-   Input pair                                  Trip at 5 mV  Offset sigma  Current
-   ==========================================  ============  ============  ========
-   Attempt 1: 8.7 um x 0.45 um                 2.34 ns       1.49 mV       141 uA
-   Attempt 2: 13 um x 0.45 um, 160 x 0.8 pair  2.57 ns       1.32 mV       141 uA
-   Attempt 3 (kept): 200 um x 0.8 um           2.70 ns       1.30 mV       141 uA
-   Longer still: 0.9 um                        3.05 ns       1.20 mV       141 uA
-   ==========================================  ============  ============  ========
+   ==========================================  ============  ============
+   Input pair                                  Trip at 5 mV  Offset sigma
+   ==========================================  ============  ============
+   Attempt 1: 8.7 um x 0.45 um                 2.34 ns       1.49 mV
+   Attempt 2: 13 um x 0.45 um, 160 x 0.8 pair  2.57 ns       1.32 mV
+   Attempt 3 (kept): 200 um x 0.8 um           2.70 ns       1.30 mV
+   Longer still: 0.9 um                        3.05 ns       1.20 mV
+   ==========================================  ============  ============
 
    None reaches 2 ns: the input pair's gate capacitance, which the offset needs, is what the tail
-   current must slew. The kept design trips in 2.70 ns and releases in 2.78 ns at tt (3.19 ns at
-   ss_hot, 2.40 ns at ff_cold) and trips 2.45 ns into a 3 ns excursion. On a 1.8 mV/ns ramp at the
-   output the window ADC trips at +22.2 and -21.5 mV against 20 mV, with the static trip at +17.2
-   and -17.2 mV. The delay rows stand open.
+   current must slew. The kept design draws 141 uA, trips in 2.70 ns and releases in 2.78 ns at tt
+   (3.19 ns at ss_hot, 2.40 ns at ff_cold) and trips 2.45 ns into a 3 ns excursion. On a 1.8 mV/ns
+   ramp at the output the window ADC trips at +22.2 and -21.5 mV against 20 mV, with the static
+   trip at +17.1 and -17.2 mV. The delay rows stand open.
 
 BIAS_OK too early
    BIAS_OK rose at 14.5 ns, during a 2.5 times current overshoot of the start-up. The start-up kick
@@ -282,7 +283,7 @@ Converter runs started 40 to 70 mV from steady state
 
 Operating point of the regulating converter
    With those values set, ngspice still failed to find the operating point from its own zero start
-   in about half the runs. The benches now include a saved operating point as node sets, which
+   in many runs. The benches now include a saved operating point as node sets, which
    make guess writes from the log of the last make speed run. It is saved again after each
    change of the netlist, because with the pump feed-forward added and the saved point without its
    four nodes, load_rise at ss_hot failed its operating point (singular matrix in the bias block),
@@ -291,12 +292,12 @@ Operating point of the regulating converter
    gmin and source steps. It converges with EAO started 15 mV below the integrator instead of
    5 mV, so that start is used there alone. The saved point belongs to the 1.2 V setting, and at
    1.0 V it kept steady_150 at tt from converging, so the 1.0 V runs start from zero. That converges
-   at tt, but not at ss_hot, ss_cold or ff_cold, which a saved point of the 1.0 V setting should
-   mend.
+   at tt, but not at ss_hot, ss_cold or ff_cold; a saved point of the 1.0 V setting is the next
+   attempt.
 
 Trapezoidal method stopping at the capacitor ESR
    Under the trapezoidal method the runs stopped with a time step too small at the node between a
-   board capacitor and its ESR, where the capacitor sat on the ground side. That node sat within
+   board capacitor and its ESR, where the ESR sat on the ground side. That node sat within
    millivolts of ground, where its Newton tolerance is 1 uV. Each ESR now comes first, so the inner
    node carries the capacitor's voltage.
 

@@ -101,7 +101,8 @@ Runs, all on 2026-12-23, from the schematic netlists of the commit that adds thi
 At the other corners the same runs give, for the load steps: 17.9 to 40.6 mV and 139 to 502 ns on
 the rising step (ss_hot the deepest, 40.6 mV), and 7.4 to 40.3 mV and 299 to 463 ns on the falling
 step, with no figure at ss_hot, phase 5 ns, where the output sits above the window's upper trip
-before the step. The 1.2 V steady runs are within 0.33% at every corner (54.4 to 58.8% efficiency
+before the step. At ss_hot the operating point of load_rise converges only through ngspice's
+transient fallback, so a node there may start unsettled. The 1.2 V steady runs are within 0.33% at every corner (54.4 to 58.8% efficiency
 at tt, ss_hot and ss_cold, 48.7% at ff_cold); at 1.0 V the operating point fails at ss_hot, ss_cold
 and ff_cold.
 
@@ -178,4 +179,5 @@ bench at tt, from ngspice's "Transient analysis time" in the runs above:
 
 The by-hand figures are from runs of 2026-12-23 made before the pump feed-forward was added. Run
 times vary by about a quarter from run to run on a loaded machine. The whole CI run's wall time is printed at its
-end by `.ci/run` (`CI wall time`).
+end by `.ci/run` (`CI wall time`). The clean-clone run of commit 236c652 on 2026-12-23 took 2085 s
+(35 minutes) on the 8-core machine, above the 30-minute aim, and ended SIGNOFF OPEN.
