@@ -7,6 +7,7 @@ exits non-zero.
 """
 
 import argparse
+import functools
 import math
 import sys
 from pathlib import Path
@@ -459,6 +460,7 @@ def bench_parts(bench, waves, setting, phase):
         names = ("settle_ns", "startup_final_v") if bench == "startup" else ("prebias_settle_ns", "prebias_final_v")
         parts = start_bench(waves, names, prebias=bench == "startup_prebias")
     else:
+        @functools.cache
         def tones():
             return loop_tones(waves, LOOP_TONES, LOOP_START, stop_of(waves))
         parts = [lambda: tone_figures(tones()), lambda: crossover(tones())]
