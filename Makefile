@@ -5,7 +5,7 @@ STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 NGSPICE = SPICE_USERINIT_DIR=$(CURDIR)/sim PDK=ihp-sg13g2 ngspice -b
 BLOCKS = $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
-.PHONY: all logic unit signoff test load-steps speed guess blocks clean
+.PHONY: all logic unit signoff test load-steps modes speed guess losses blocks clean
 
 all: logic
 
@@ -41,6 +41,28 @@ load-steps: logic
 	  signoff sim sim/by_hand.toml $$bench --corner tt --at phase_ns=$(PHASES) --out build/signoff/$${bench}_tt || exit 1; \
 	done
 
+# the mode changes at tt, one single-threaded ngspice run a core, each in build/modes/<run>, where
+# figures.txt keeps what the run printed, failures too
+MODES = vsel_change enable_cycle clock_late clock_pause
+MODE_RUNS = $(addprefix mode-,$(MODES))
+.PHONY: $(MODE_RUNS)
+
+modes: logic
+	@$(MAKE) --no-print-directory -k -j $$(nproc) $(MODE_RUNS); status=$$?; \
+	for run in $(MODES); do echo "== $$run (build/modes/$$run)"; sed 's/^/   /' build/modes/$$run/figures.txt; done; \
+	exit $$status
+
+# The pump logic's d_cosim path starts with $ROOT, as in make speed. A run that ngspice gives up
+# on still writes waves.txt, so the figures are read either way and the run fails on either.
+$(MODE_RUNS): mode-%: logic
+	@mkdir -p build/modes/$*
+	@ln -sfn $(CURDIR) 'build/modes/$*/$$root'
+	@cd build/modes/$* && rm -f waves.txt figures.txt && \
+	  { $(NGSPICE) $(CURDIR)/benches/$*.sp > ngspice.log 2>&1; simulated=$$?; \
+	    [ $$simulated -eq 0 ] || echo "ngspice exited with status $$simulated, see ngspice.log" > figures.txt; \
+	    $(PYTHON) $(CURDIR)/scripts/mode_changes.py $* >> figures.txt 2>&1; measured=$$?; \
+	    [ $$simulated -eq 0 ] && [ $$measured -eq 0 ]; }
+
 # CPU seconds per simulated ns of the converter at tt, from ngspice's own account of the transient
 # The pump logic's d_cosim path starts with $ROOT, which signoff fills in. Run by hand, ngspice
 # takes it as a folder named $root, so the run folder gets a link of that name to the project.
@@ -63,6 +85,11 @@ guess: build/speed/speed.log
 	  awk '/Initial Transient Solution/ {on = 1; next} \
 	    on && NF == 2 && $$2 ~ /^-?[0-9]/ && $$1 !~ /#|vmeas/ && $$1 !~ /^($(HELD))$$/ {print ".nodeset v(" $$1 ")=" $$2; n++} \
 	    on && NF == 0 && n > 0 {exit}' $<; } > benches/guess.sp
+
+# the loss groups of the power stage that every converter deck saves; run it after each change of
+# the power stage's netlists (a unit test fails while they are stale)
+losses:
+	$(PYTHON) scripts/power_groups.py
 
 # every block bench at the typical corner, by hand, in build/blocks
 blocks:

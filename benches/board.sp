@@ -32,13 +32,21 @@ Rvddl_loss vddl_wire vddl_meter 50
 Vvddl_meter vddl_meter VDDL 0
 
 * bandgap and control inputs through 100 ohm, 100 ps edges
+* The mode-change benches pause the clock after clock_cycles cycles until clock_resume, pull EN
+* low from en_off_at to en_on_at and flip VSEL from vsel_at to vsel_back. The defaults below keep
+* all of that beyond any run, and a deck that wants a change sets these after including board.sp,
+* because ngspice takes the last value given to a parameter.
+.param clock_cycles=0 clock_resume=1 en_off_at=1 en_on_at=2 vsel_at=1 vsel_back=2
 Vvbg vbg_source 0 1.2
 Rvbg vbg_source VBG 100
-Vclk clk_source 0 pulse(0 {vddl*clock_on} {clock_delay} 100p 100p 4.9n 10n)
+Vclk clk_source clk_resume pulse(0 {vddl*clock_on} {clock_delay} 100p 100p 4.9n 10n {clock_cycles})
+Vclk_resume clk_resume 0 pulse(0 {vddl*clock_on} {clock_resume} 100p 100p 4.9n 10n)
 Rclk clk_source CLK 100
-Ven en_source 0 pwl(0 {vddl*en_start} {en_at} {vddl*en_start} {en_at+100p} {vddl})
+Ven en_source en_pause pwl(0 {vddl*en_start} {en_at} {vddl*en_start} {en_at+100p} {vddl})
+Ven_off en_pause 0 pwl(0 0 {en_off_at} 0 {en_off_at+100p} {-vddl} {en_on_at} {-vddl} {en_on_at+100p} 0)
 Ren en_source EN 100
-Vvsel vsel_source 0 {vddl*vsel}
+Vvsel vsel_source 0 pwl(0 {vddl*vsel} {vsel_at} {vddl*vsel} {vsel_at+100p} {vddl*(1-vsel)}
++ {vsel_back} {vddl*(1-vsel)} {vsel_back+100p} {vddl*vsel})
 Rvsel vsel_source VSEL 100
 
 * The always-on domain's power-on reset is released 2.5 clock cycles into the run, so the pump

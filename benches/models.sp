@@ -3,4 +3,5 @@
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.lib cornerDIO.lib dio_tt
 .include sg13g2_stdcell.spice

@@ -27,9 +27,14 @@
 * through SW, and it often fails to.
 .ic v(xdut.xdriver.flag)={vdd} v(xdut.ng)={vdd}
 
+* With the clock at a level the operating point has the clock monitor timed out, so its timer is
+* set to the value a running clock keeps it near.
+.ic v(xdut.xcontroller.xclock_monitor.timer)=0
+
 * ngspice often fails to find this operating point from its own zero start, so it starts from a
 * saved one (make guess writes it). The point is saved at the 1.2 V setting, and at 1.0 V it
 * keeps the operating point from converging, so that setting starts from zero.
 .if (vsel > 0.5)
 .include guess.sp
 .endif
+.include monitor_guess.sp

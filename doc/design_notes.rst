@@ -389,3 +389,146 @@ Second droop after the rising step (open)
    release (design review, R29). The row holds (47.3 mV against 50 mV), but the margin is small.
    A release at the first clock edge after the comparator clears, and a feed-forward that outlasts
    the pump, are the next attempts.
+
+NMOS power stage
+----------------
+
+The second power stage has an sg13_hv NMOS high side in an isolated p-well on SW, driven from a
+boot rail, and a driver of 60 devices. It runs in its block benches only: the converter still
+places the first cut's PMOS stage (pmos_dead_time_driver, pmos_power_switches), for the reasons in
+the last entry of this section. Figures in this section come from the block benches run by hand
+(boot_driver at ss_hot with a -0.23 A valley unless named, dead_time_driver and power_switches at
+tt and ss_hot) unless a converter run is named.
+
+Boot shifter latch did not switch
+   The first boot_driver carried HS_ON into the BOOT-SW domain with a cross-coupled latch pulled
+   down through three cascodes (gates on BOOT, SW and AVIN). The pulled node only reached SW + 1.4 V
+   (SW + 2.0 V at ss_hot), which left no overdrive to flip the latch, and widening the stacks only
+   added charge that the latch had to move. With the latch never set, the boot PMOS stayed on while
+   SW rose and BOOT emptied into PVIN at 130 to 165 pC a cycle. The shifter is now a current leg:
+   HS_ON draws about 0.1 mA from BOOT through one PVIN-gated cascode into a diode-connected PMOS,
+   whose mirror beats a fixed sink on Q. There is no ratio fight, so it works from 1.5 V of boot
+   voltage, at the cost of the leg's current during the on-time and about 4 V across the cascode
+   while the leg is off and SW is high.
+
+Boot PMOS on while SW rose
+   The boot PMOS gate BG is pulled to SW while LS_ON holds node N low and returned to BOOT by a weak
+   PMOS when LS_ON falls. The weak pull-up and an inverter of 4 um driving 80 um of gate left BG low
+   for 1.5 ns, past the start of the rising edge, and the boot rail gave 86 pC a cycle back to PVIN.
+   BG is now a NAND of the LS_ON copy and the request Q, which rises about 1 ns before SW can, and
+   the stages in both paths are tapered. The charge back into PVIN is 8 pC a cycle at ss_hot,
+   10.7 pC at tt and 13.6 pC at ff_cold, part of it gate and junction charge of the devices on PVIN.
+
+Request buffer overloaded
+   The first inverter after Q (1 um) drove 80 um of NAND gates, so QD rose 1.5 ns after Q and the
+   high side waited for it after SW had risen. A third inverter now drives the BG NAND.
+
+Crowbar in the high side's final stage
+   The main pull-up (800 um) and the pull-down (200 um) turned over together when the request fell,
+   and drew 6 mA each on average from BOOT, which the boot PMOS then refilled at 9.7 mA. The pull-up's
+   gate now rises through an 80 um device and the pull-down's gate through a 6 um one.
+
+Rising-edge diode time
+   With a soft edge of about 15 V/ns at ss_hot, each stage between SW and HG costs about 1 V of the
+   swing. With the detector set to trip with SW 1 V under PVIN and two buffers after it, the body
+   diode conducted 0.69 ns. The detector is now a PMOS whose gate is PVIN, which trips with SW at 1 to
+   1.5 V, and it drives the NAND directly, so the high side comes on as SW reaches PVIN: 0.32 ns at
+   ss_hot and 0.195 ns at tt, against 0.1 ns. A slower edge is finished hard from there. Still open:
+   the NAND and the main pull-up's gate take 0.2 ns, and HG starts about 1 V below SW, dragged there
+   by the gate-drain charge while SW rises.
+
+Detector held half on
+   With only a weak pull-down (0.5 um by 1 um, so the trip point stays low), DET was still at 1.1 V
+   above SW when the next edge came, and the main pull-up half conducted before SW moved. A 2 um
+   device gated from the inverse of the request now empties DET while the request is off. Gated
+   from QB instead, the operating point of the boot_driver bench failed at ff; from QE it converges.
+
+Boot rail without a DC path
+   The boot rail reaches its DC value only through logic that it supplies itself, and in the
+   disabled converter only through the boot PMOS's well junction, so the operating point failed in
+   the isolbox diode. The boot_driver bench sets the boot rail to PVIN with .ic, as the low side's
+   on-time leaves it; a converter start from rest needs it set 0.6 V below PVIN.
+
+Low-side falling edge (open, from the dead_time_driver's own runs)
+   The low side's drain junction hardly clamps, so SW falls at 25 to 30 V/ns to -1.5 to -2 V before
+   NG rises, and the release path (detector, MPU's gate, NG) takes about 0.23 ns: 0.21 ns of diode
+   conduction at tt and 0.38 ns at ss_hot. A higher trip point, a resized pull-up stage, holding the
+   pull-down on through the release and a weaker pull-down drive did not bring it under 0.2 ns at tt.
+   A common-gate detector with its source on SW gave 0.22 ns but drove MPU's gate to -0.5 V and closed
+   a loop through SW, so it was not kept.
+
+Premature low-side release
+   With the release device below the request device in the pull-up's gate stack, the request's edge
+   kicked the detector output through the release device's gate-drain charge and turned the low side
+   on with the high side still on. The release device now sits above the request device.
+
+Start flag drained a pre-bias
+   The first cut's flag set on any latch pulse. It is now set only while the high side is requested
+   and SW is seen high, and 0.25 ns latch pulses into a 0.6 V pre-biased output leave the low side off
+   (driver bench by hand, tt).
+
+Losses counted from channel currents missed the gate drive
+   A first loss breakdown counted every device of the power stage by its channel current times its
+   drain-source voltage. In a check of an inverter driving a 2000 um gate at 100 MHz, that found
+   2.49 mW of the 4.73 mW drawn from the supply, because PSP puts a gate resistance in every device
+   and the charge lost in it shows in no saved current. The drivers are now counted by what their
+   devices draw from PVIN or BOOT, and the switches by what they dissipate. On the first cut's
+   steady_150 at tt the parts then add up to 330.2 mW against 331.2 mW in (-0.31%), with 44.6 mW of
+   gate drive, the largest single loss after the switches (35.3 mW high side, 18.9 mW low side) and
+   the filter (23.1 mW).
+
+Clock monitor timer
+   A 0.17 pF timer timed out 59.7 ns after the last falling edge at tt and 64.4 ns with the clock held
+   high, and the rppd and cap_cmim corners spread the timeout by about 1.7 times. At 0.13 pF it is
+   37.8 to 63.8 ns over the corners, 68.7 ns with the clock held high at ss_hot. The timer is emptied
+   by a pulse at each rising edge, so a clock held high times out like one held low.
+
+Operating point with the clock monitor
+   With the driver enabled by READY (BIAS_OK and CLK_OK), the first cut's steady start failed to find
+   its operating point, though the same circuit converged with the driver on EN_H and the pump on
+   CLK_OK. The saved operating point had no entries for the new nodes (see "Steady starts failed once
+   the clock monitor was wired in" below).
+
+NMOS stage not yet in the converter
+   A start-up into 150 mA at tt with the NMOS stage placed (a debug run by hand, EN at 100 ns) did
+   not switch from 200 to 400 ns although READY was high, then ran at 77 to 89% duty and carried
+   the output to 1.58 V by 625 ns, with the soft-start at 0.65 V, and stopped at 649.6 ns with a
+   time step too small at the PVIN bondwire, at a falling edge. Together with the review's serious
+   findings on this stage (design review, R31 to R34 and R36), that left too little time to bring
+   the load steps back within their rows at every corner, so the converter keeps the first cut's
+   stage in this delivery and the NMOS stage waits for those repairs.
+
+Mode changes
+------------
+
+These runs are make targets at tt (make modes), with their figures in the README.
+
+Clock pause discharges the output (open)
+   With the clock stopped low for 200 ns at 150 mA, the first cut's driver keeps the low side on
+   until the monitor times out about 50 ns later. The inductor current reaches -1.34 A, the output
+   falls from 1.2 to 0.66 V, and at the turn-off SW rings to 4.98 V. When the clock returns, the low
+   side turns on again and pulls the partly charged output from 0.34 V to -0.05 V before the
+   soft-start brings it up; the run ends 42 mV low. The driver needs a maximum low-side time of
+   about 1.5 periods after the last clock edge.
+
+Enable cycle under a 200 mA sink
+   While disabled, the bench's current sink pulls the output below ground at 2 mV/ns, to -0.74 V
+   when EN returns, until a body diode path through the inductor holds it. The restart overshoots
+   to 1.332 V (+132 mV) 530 ns after EN, most likely because the integrator winds up while the
+   output is negative. Not traced further.
+
+Slow VSEL change
+   The output's tail has a time constant of about 350 ns, against the 190 ns of the soft-start's RC
+   in the path from VSET to VREF, so both directions settle in 645 to 670 ns. The pump does not fire,
+   as the VSEL disarm intends.
+
+Steady starts failed once the clock monitor was wired in
+   Every start from the saved operating point stopped with a time step too small in ngspice's
+   transient fallback, because the point had no entries for the monitor, its shifter and the logic
+   enable. With nodesets for those nodes at a running clock, steady_150 at tt and load_rise at ss_hot
+   converged (40.95 mV, 647 ns), and benches/monitor_guess.sp keeps those nodesets beside the saved
+   point. A saved point taken instead from a start-up into 150 mA at its clock edge 2.39 us in (a
+   2.4 us run at tt, about 0.6 s of CPU per simulated ns) covered every node, but steady_150 at tt
+   then found no operating point by gmin or source stepping and fell back to ngspice's transient
+   one, likely because the start-up's cycle sits a few millivolts and a few tens of millivolts of
+   EAO away from the fitted values that operating_point.sp sets with .ic. It was not kept.

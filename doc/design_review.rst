@@ -5,7 +5,10 @@ The plan was reviewed before any circuit was drawn up, by working concrete cases
 against the specification and its locked rows. A second reading of the plan added three more cases
 (R12 to R14). The first cut was then read as netlists and waveforms and run at tt, and the revised
 power stage of the plan was read once more, which gave R15 to R28. The pump feed-forward, added to
-make the loop take a load step over from the pump, was read on its own, which gave R29 and R30. Each
+make the loop take a load step over from the pump, was read on its own, which gave R29 and R30. The
+NMOS power stage (dead_time_driver, boot_driver and power_switches) was read against findings R19 to
+R23 before it was placed in the converter, with its block benches run at tt, ss_hot and ff_cold and
+in the cases of a stopped clock, a held PWM and a positive valley, which gave R31 to R40. Each
 row gives the failing case, how serious it is, what the design does about it and which test or run
 covers it. "Here" means the test or run exists in this delivery; "to come" means it waits for a part
 that is not built yet, and the part stands in signoff/pending.
@@ -188,3 +191,82 @@ that is not built yet, and the part stands in signoff/pending.
      - minor
      - The block lasts through that cycle.
      - The directed logic test watches both enables continuously from each VSEL edge until the block is disarmed (here; it fails 40 of 40 changes on the former logic).
+   * - R31
+     - The high side turns off 1.69 ns (tt) to 2.42 ns (ss_hot) after HS_ON falls, longer than the
+       1.5 ns of blanking. At ss_hot with PWM held low the duty reached 100%, the low side never
+       turned on and the boot rail was never refilled. With the pull-down's gate driver widened from
+       6 to 16 um it still takes 1.86 ns (93% duty, 0.44 ns of diode time, 5.2 V across the high side).
+     - serious
+     - To come with the NMOS stage in the converter: release within 0.5 ns at ss_hot (the mirror's
+       input node recovers slowly once the shifter's leg turns off), and a blanking as long as the
+       release, the low side's turn-on and 0.8 ns of refill.
+     - dead_time_driver bench with PWM held low at ss_hot and ss_cold, with a row on duty and low-side
+       time (to come).
+   * - R32
+     - Rising-edge diode conduction is 0.196 ns at tt and 0.32 ns at ss_hot, with SW 0.9 to 1.4 V above
+       PVIN. The order of events is right, but DET to HG takes 0.21 to 0.30 ns on a 12 to 13 V/ns edge.
+     - serious
+     - Open: a faster DET to PGM to MPU path (wider NAND pull-down, a smaller first section of the
+       main pull-up) or an earlier detector threshold.
+     - diode_time_rise row on the dead_time_driver bench at tt and ss_hot (here, missed).
+   * - R33
+     - Falling-edge diode conduction is 0.21 ns at tt and 0.43 ns at ss_hot. NG floats during the dead
+       time and is dragged to -0.82 V by the falling SW, SW reaches -1.4 V, and both switches see 4.4
+       to 4.6 V at a 3.0 V input. The diode loss at ss_hot is about 25 mW against a 2 mW budget.
+     - serious
+     - Open: hold NG at PGND until the SW detector releases it, and shorten the SW to NG path.
+     - diode_time_fall row (here, missed); the converter benches' switch_vds_max_v (to come with the
+       NMOS stage in the converter).
+   * - R34
+     - The high side's fallback timer never fires within 4 ns at tt and ss_hot, and takes 3.66 ns at
+       ff_cold. With a positive valley the diode conducted 1.15 ns, and at a start from rest with the
+       low side off a pulse shorter than the timer never turns the high side on.
+     - serious
+     - To come: size the timer for 1.5 ns at ss_hot, square it, and keep it later than the low
+       side's turn-off at ff_cold (0.77 ns).
+     - boot_driver bench at four corners with a positive and a zero valley, printing the fallback
+       delay (to come).
+   * - R35
+     - The low side's fallback timeout starts while the high side is still fully on (0.58 ns at tt,
+       0.85 ns at ss_hot before it is off). A soft edge hides it; with a negative current at turn-off
+       it would cause shoot-through.
+     - moderate
+     - To come: start the timeout from the high side's release, or gate the fallback device with a
+       copy of the high side's off state. R31's fix shortens the overlap.
+     - dead_time_driver bench with -0.1 A at turn-off, printing the gate overlap (to come).
+   * - R36
+     - The cascode of the LS_ON leg into the boot domain sees 4.9 V (tt) to 5.0 V (ss_hot) from drain
+       to source while SW is high, near the 5.3 V breakdown; the request leg's cascode sees 4.0 V.
+     - serious
+     - Open: a stacked cascode whose gate follows the boot domain, or a boot PMOS gated from a
+       detector of SW inside the boot domain so that the leg is not needed.
+     - A stress scan of every device in the block benches with a row (to come).
+   * - R37
+     - With the clock stopped low, the lean driver holds the low side on: the inductor current reached
+       -1.38 A and VOUT fell from 1.16 to 0.53 V before the 50 ns monitor turned both switches off.
+     - moderate
+     - To come: a maximum low-side time of about 1.5 periods after the last clock edge in the driver,
+       or a shorter monitor timeout.
+     - Clock-stop runs with the NMOS stage (to come; the clock_pause run on the first cut's stage is
+       in the README).
+   * - R38
+     - A slow soft edge is finished by the 800 um main pull-up at 30 to 32 V/ns at ff_cold, at or over
+       the 30 V/ns at which the shifter is meant to be qualified.
+     - moderate
+     - To come: limit the main pull-up until SW nears PVIN, or qualify the shifter at the measured
+       slew.
+     - sw_slew_max_v_per_ns of the boot_driver bench at ff_cold (here, printed, no row yet).
+   * - R39
+     - The boot_driver bench does not run the planned valleys (-163 mA at ss_hot, -26 mA at ff_cold,
+       because the on-time is fixed), its on-resistance reads the high side while it is off, and its
+       highest BOOT includes the bench's settling.
+     - moderate
+     - To come: on-time from vdd, the current set at the edge, the on-resistance while HG is high and
+       the stress window after settling.
+     - The bench printing the inductor current at each rising edge and failing when it is more than
+       20 mA from the plan's valley (to come).
+   * - R40
+     - The comments gave 23 pC of high-side gate charge; the bench measures 28.6 to 38.8 pC.
+     - minor
+     - Comments corrected; the boot rail's headroom still holds (2.75 V at ss_hot).
+     - boot_headroom row on the boot_driver bench at every corner (here).

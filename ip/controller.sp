@@ -12,8 +12,9 @@
 .include level_up.sp
 .include level_down.sp
 .include pump_feedforward.sp
+.include clock_monitor.sp
 
-.subckt controller VOUT_S VBG CLK EN VSEL POR_N CLK_H PWM EN_H BIAS_OK SRC_EN_H SNK_EN_H IB_PUMP AVIN AGND VDDL
+.subckt controller VOUT_S VBG CLK EN VSEL POR_N CLK_H PWM EN_H BIAS_OK CLK_OK READY SRC_EN_H SNK_EN_H IB_PUMP AVIN AGND VDDL
 
 * CLK is gated by EN ahead of the shifter and the logic, so a running clock draws nothing in power-down
 Xclock_gate clk_gated CLK EN VDDL AGND sg13g2_and2_1
@@ -28,18 +29,23 @@ Xup_snk snk_en SNK_EN_H VDDL AVIN AGND level_up
 * bias
 Xbias EN_H BIAS_OK IB_EA IB_PWM IB_WIN_A IB_WIN_B IB_PUMP IB_RAMP AVIN AGND bias
 
+* clock monitor
+Xclock_monitor CLK_H EN_H BIAS_OK CLK_OK READY AVIN AGND clock_monitor
+* A stopped clock holds pump_control in reset, which leaves both pumps and the feed-forward off.
+Xdown_clock_ok CLK_OK clock_ok AVIN VDDL AGND level_down
+Xlogic_enable logic_en EN clock_ok VDDL AGND sg13g2_and2_1
+
 * window ADC and pump logic
 Xsense VOUT_S SENSE AGND sense_divider
 * ngspice folds case, so the AVIN and VDDL sides of each shifter keep names that differ by more
 Xwindow VBG VSEL_H EN_H SENSE IB_WIN_A IB_WIN_B VSET ABOVE_H BELOW_H AVIN AGND window_adc
 Xdown_above ABOVE_H above AVIN VDDL AGND level_down
 Xdown_below BELOW_H below AVIN VDDL AGND level_down
-Xlogic clk_gated POR_N EN VSEL above below src_en snk_en VDDL AGND pump_control
+Xlogic clk_gated POR_N logic_en VSEL above below src_en snk_en VDDL AGND pump_control
 
 * voltage loop
-* The loop is released by BIAS_OK alone until the clock monitor adds its CLK_OK to this signal.
-Xsoft_start VSET SENSE EN_H BIAS_OK VREF AVIN AGND soft_start
-Xerror_amp VREF FB EAO IB_EA BIAS_OK AVIN AGND error_amplifier
+Xsoft_start VSET SENSE EN_H READY VREF AVIN AGND soft_start
+Xerror_amp VREF FB EAO IB_EA READY AVIN AGND error_amplifier
 Xcompensator VOUT_S FB EAO AGND compensator
 Xramp CLK_H EN_H RAMP IB_RAMP AVIN AGND ramp_generator
 Xpwm RAMP EAO PWM IB_PWM EN_H AVIN AGND pwm_comparator

@@ -260,6 +260,50 @@ def steady(waves, start, stop, target):
     }
 
 
+# loss groups written by scripts/power_groups.py, in the order of the breakdown
+LOSS_GROUPS = ("hs_channel", "ls_channel", "gate_drive", "driver", "boot_supply", "decoupling", "pump")
+DIODE_ON = 0.3
+
+
+def diode_power(waves):
+    """Body-diode loss of both switches, in W, at each point.
+
+    While SW is more than a diode's knee past a rail, the inductor current that neither channel
+    carries flows in that rail's body diode, across the rail-to-SW voltage. The charge currents
+    at SW are left out, so this is an estimate that holds while SW sits flat on the diode.
+    """
+    sw, pvin, pgnd, il, hs, ls = need(waves, "v_sw", "v_pvin", "v_pgnd", "i_l", "i_hs_sw", "i_ls_sw")
+    diode = il - hs - ls
+    above = sw > pvin + DIODE_ON
+    below = sw < pgnd - DIODE_ON
+    return np.where(above, diode * (pvin - sw), 0.0) + np.where(below, diode * (pgnd - sw), 0.0)
+
+
+def losses(waves, start, stop):
+    """Where the input power goes over [start, stop], in mW, and how far the parts miss it.
+
+    The filter's share is the power into it at SW and PUMP less the load's. The controller's is
+    what AVIN and VDDL deliver, which includes the driver's AVIN-side logic and the pump's bias.
+    """
+    time, vout, iload, sw, il, pump, ipump = need(waves, "time", "vout", "iload", "v_sw", "i_l", "v_pump", "i_pump")
+    power_in = steady(waves, start, stop, 1.0)["pin_mw"]
+    power_out = 1e3 * mean(time, vout * iload, start, stop)
+    parts = {"filter_mw": 1e3 * mean(time, sw * il + pump * ipump, start, stop) - power_out}
+    for group in LOSS_GROUPS:
+        values, = need(waves, f"p_{group}")
+        parts[f"{group}_mw"] = 1e3 * mean(time, values, start, stop)
+    parts["diode_mw"] = 1e3 * mean(time, diode_power(waves), start, stop)
+    parts["controller_mw"] = 0.0
+    for pin in ("avin", "vddl"):
+        volts, amps = need(waves, f"v_{pin}", f"i_{pin}")
+        parts["controller_mw"] += 1e3 * mean(time, volts * amps, start, stop)
+    for name, value in parts.items():
+        if value < -0.05 * abs(power_in):
+            raise BadInput(f"{name} is {value:.3g} mW, a loss that delivers power")
+    total = power_out + sum(parts.values())
+    return parts | {"losses_sum_mw": total, "losses_balance_pct": 100 * (total - power_in) / power_in}
+
+
 def pump_fires(waves, start, stop):
     """Rising edges of both AVIN-side enables in [start, stop], at half of AVIN."""
     check_enables(waves)
@@ -334,17 +378,24 @@ def settle(waves, enable_at, stop, tolerance=0.02, final_cycles=START_FINAL_CYCL
 
 
 def stress(waves, start, stop):
-    """Largest |VGS| and |VDS| of each power device, and the PVIN ripple at the die."""
+    """Largest |VGS| and |VDS| of each switch, and the PVIN ripple at the die.
+
+    The deck names the high side's gate and source, which are PG and PVIN for a PMOS high side and
+    HG and SW for an NMOS one.
+    """
     time, = need(waves, "time")
     inside = window(time, start, stop)
-    pvin, pgnd, sw, pg, ng = (values[inside] for values in need(waves, "v_pvin", "v_pgnd", "v_sw", "v_pg", "v_ng"))
-    return {
-        "hs_vgs_max_v": float(np.max(np.abs(pg - pvin))),
-        "hs_vds_max_v": float(np.max(np.abs(sw - pvin))),
+    pvin, pgnd, sw, gate, source, ng = (values[inside] for values in
+                                        need(waves, "v_pvin", "v_pgnd", "v_sw", "v_hs_gate", "v_hs_source", "v_ng"))
+    figures = {
+        "hs_vgs_max_v": float(np.max(np.abs(gate - source))),
+        "hs_vds_max_v": float(np.max(np.abs(pvin - sw))),
         "ls_vgs_max_v": float(np.max(np.abs(ng - pgnd))),
         "ls_vds_max_v": float(np.max(np.abs(sw - pgnd))),
         "pvin_ripple_v": float(np.max(pvin - pgnd) - np.min(pvin - pgnd)),
     }
+    figures["switch_vds_max_v"] = max(figures["hs_vds_max_v"], figures["ls_vds_max_v"])
+    return figures
 
 
 def vddl_side(waves, start, stop):
@@ -417,6 +468,8 @@ def stop_of(waves):
 def steady_bench(waves, setting, count_pumps):
     start = STEADY_END - STEADY_CYCLES * PERIOD
     parts = [lambda: steady(waves, start, STEADY_END, setting), lambda: drift(waves, start, STEADY_END)]
+    if not count_pumps:
+        parts.append(lambda: losses(waves, start, STEADY_END))
     if count_pumps:
         parts.append(lambda: pump_fires(waves, start, STEADY_END))
     return parts
@@ -487,17 +540,22 @@ def main(argv=None):
     parser.add_argument("--phase-ns", type=float, default=0, help="the load step's delay after a clock edge")
     args = parser.parse_args(argv)
     setting = 1.2 if args.vsel > 0.5 else 1.0
+    return report(args.folder, lambda waves: bench_parts(args.bench, waves, setting, 1e-9 * args.phase_ns), "figures")
+
+
+def report(folder, parts_of, label):
+    """Print every part's figures from folder/waves.txt; 1 if the file or any part fails."""
     try:
-        waves = read_waves(Path(args.folder) / "waves.txt")
+        waves = read_waves(Path(folder) / "waves.txt")
     except BadInput as error:
-        print(f"figures: {error}", file=sys.stderr)
+        print(f"{label}: {error}", file=sys.stderr)
         return 1
     failed = False
-    for part in bench_parts(args.bench, waves, setting, 1e-9 * args.phase_ns):
+    for part in parts_of(waves):
         try:
             print_figures(part())
         except BadInput as error:
-            print(f"figures: {error}", file=sys.stderr)
+            print(f"{label}: {error}", file=sys.stderr)
             failed = True
     return 1 if failed else 0
 

@@ -9,6 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import figures  # noqa: E402
+from wavefiles import pulse, write  # noqa: E402
 
 STEP = 20e-12
 RISE_AT = figures.STEP_AT
@@ -19,12 +20,6 @@ def grid(stop):
     return np.arange(0, stop + STEP / 2, STEP)
 
 
-def write(path, waves):
-    names = list(waves)
-    rows = np.column_stack([waves[name] for name in names])
-    with open(path / "waves.txt", "w") as stream:
-        stream.write(" ".join(names) + "\n")
-        np.savetxt(stream, rows, fmt="%.12e")
 
 
 def ripple(time, amplitude):
@@ -33,11 +28,6 @@ def ripple(time, amplitude):
     return amplitude * (2 * np.abs(2 * phase - 1) - 1)
 
 
-def pulse(time, start, stop, high, edge=0.1e-9):
-    """high between start and stop, with linear edges of the given length centred on each."""
-    rise = np.clip((time - start) / edge + 0.5, 0, 1)
-    fall = np.clip((stop - time) / edge + 0.5, 0, 1)
-    return high * np.minimum(rise, fall)
 
 
 def quiet_logic(time):
@@ -53,7 +43,7 @@ def quiet_logic(time):
 
 def power_stage(time):
     return {"v_pvin": np.full_like(time, 3.3), "v_pgnd": np.zeros_like(time), "v_sw": np.full_like(time, 1.2),
-            "v_pg": np.full_like(time, 3.3), "v_ng": np.zeros_like(time)}
+            "v_hs_gate": np.full_like(time, 4.4), "v_hs_source": np.full_like(time, 1.2), "v_ng": np.zeros_like(time)}
 
 
 def step_output(time, dip=0.0, bump=0.0, step=RISE_AT, tau=100e-9):
@@ -281,6 +271,66 @@ def test_steady_error_sign_and_setting():
     assert low["vout_error_pct"] == pytest.approx(-1.0, abs=0.01)
 
 
+GROUP_WATTS = {"hs_channel": 0.050, "ls_channel": 0.040, "gate_drive": 0.020, "driver": 0.010,
+               "boot_supply": 0.003, "decoupling": 0.002, "pump": 0.001}
+
+
+def loss_waves(time):
+    """60 mA from 3.3 V and 1.5 mA of controller, 1.3 V at SW into the 150 mA load at 1.2 V."""
+    waves = steady_waves(time)
+    waves["vout"] = np.full_like(time, 1.2)
+    waves |= {"v_sw": np.full_like(time, 1.3), "i_l": np.full_like(time, 0.15), "v_pump": np.full_like(time, 1.2),
+              "i_pump": np.zeros_like(time), "i_hs_sw": np.zeros_like(time), "i_ls_sw": np.zeros_like(time)}
+    waves |= {f"p_{group}": np.full_like(time, watts) for group, watts in GROUP_WATTS.items()}
+    return waves
+
+
+def test_losses_add_up_and_the_balance_has_its_sign():
+    time = grid(0.35e-6)
+    result = figures.losses(loss_waves(time), 0.25e-6, 0.35e-6)
+    assert result["filter_mw"] == pytest.approx(15, abs=1e-6)
+    assert result["hs_channel_mw"] == pytest.approx(50, abs=1e-6)
+    assert result["ls_channel_mw"] == pytest.approx(40, abs=1e-6)
+    assert result["controller_mw"] == pytest.approx(4.95, abs=1e-6)
+    assert result["diode_mw"] == pytest.approx(0, abs=1e-9)
+    parts = 180 + 15 + 1e3 * sum(GROUP_WATTS.values()) + 4.95
+    assert result["losses_sum_mw"] == pytest.approx(parts, abs=1e-6)
+    # 198 mW in from PVIN and 4.95 mW from AVIN
+    assert result["losses_balance_pct"] == pytest.approx(100 * (parts - 202.95) / 202.95, abs=1e-6)
+
+
+def test_diode_loss_on_each_edge():
+    time = grid(0.35e-6)
+    waves = loss_waves(time)
+    phase = (time / figures.PERIOD) % 1
+    low = phase < 0.10
+    high = (phase > 0.50) & (phase < 0.55)
+    # 0.5 A at 0.8 V below PGND for a tenth of the cycle, 0.1 A of it in the low side's channel
+    waves["v_sw"] = np.where(low, -0.8, np.where(high, 3.3 + 0.8, 1.3))
+    waves["i_l"] = np.where(low, 0.5, np.where(high, -0.23, 0.15))
+    waves["i_ls_sw"] = np.where(low, 0.1, 0.0)
+    # -0.23 A at 0.8 V above PVIN for a twentieth, -0.03 A of it in the high side's channel
+    waves["i_hs_sw"] = np.where(high, -0.03, 0.0)
+    diode_mw = 1e3 * figures.mean(time, figures.diode_power(waves), 0.25e-6, 0.35e-6)
+    assert diode_mw == pytest.approx(0.4 * 0.8 * 0.10 * 1e3 + 0.2 * 0.8 * 0.05 * 1e3, rel=0.02)
+
+
+def test_a_loss_that_delivers_power_fails():
+    time = grid(0.35e-6)
+    waves = loss_waves(time)
+    waves["p_driver"] = np.full_like(time, -0.05)
+    with pytest.raises(figures.BadInput):
+        figures.losses(waves, 0.25e-6, 0.35e-6)
+
+
+def test_losses_without_a_group_fail():
+    time = grid(0.35e-6)
+    waves = loss_waves(time)
+    del waves["p_boot_supply"]
+    with pytest.raises(figures.BadInput):
+        figures.losses(waves, 0.25e-6, 0.35e-6)
+
+
 @pytest.mark.parametrize("slope", [20e3, -20e3])
 def test_drift_over_the_window(slope):
     time = grid(0.35e-6)
@@ -316,15 +366,29 @@ def test_pump_fires_fails_on_an_unknown_enable():
 
 def test_stress_picks_the_largest_of_unequal_values():
     time = grid(100e-9)
+    high = time < 50e-9
+    # an NMOS high side: gate and source move with SW
     base = {"time": time, "v_pvin": np.full_like(time, 3.3), "v_pgnd": np.zeros_like(time),
-            "v_sw": np.where(time < 50e-9, 3.6, -0.4), "v_pg": np.full_like(time, 0.1), "v_ng": np.full_like(time, 3.2)}
+            "v_sw": np.where(high, 3.6, -0.4), "v_hs_gate": np.where(high, 6.5, -0.3), "v_hs_source": np.where(high, 3.6, -0.4),
+            "v_ng": np.full_like(time, 3.2)}
     result = figures.stress(base, 0, 100e-9)
     assert result["hs_vds_max_v"] == pytest.approx(3.7)
     assert result["ls_vds_max_v"] == pytest.approx(3.6)
-    assert result["hs_vgs_max_v"] == pytest.approx(3.2)
+    assert result["switch_vds_max_v"] == pytest.approx(3.7)
+    # the gate against the source, not against ground
+    assert result["hs_vgs_max_v"] == pytest.approx(2.9)
     assert result["ls_vgs_max_v"] == pytest.approx(3.2)
-    reverse = dict(base, v_sw=np.where(time < 50e-9, -0.4, 3.6))
+    reverse = dict(base, v_sw=np.where(high, -0.4, 3.6), v_hs_gate=np.where(high, -0.3, 6.5), v_hs_source=np.where(high, -0.4, 3.6))
     assert figures.stress(reverse, 0, 100e-9)["hs_vds_max_v"] == pytest.approx(3.7)
+    assert figures.stress(reverse, 0, 100e-9)["switch_vds_max_v"] == pytest.approx(3.7)
+
+
+def test_stress_without_the_high_side_gate_fails():
+    time = grid(100e-9)
+    waves = {"time": time} | power_stage(time)
+    del waves["v_hs_gate"]
+    with pytest.raises(figures.BadInput):
+        figures.stress(waves, 0, 100e-9)
 
 
 # VDDL side

@@ -10,16 +10,24 @@ switches 400 kohm onto the amplifier's input, so that the integrator takes the s
 pump holds the output. The filter is two bondwires (10 nH) and an external 100 nF capacitor.
 
 Every block is transistor-level SPICE on sg13_hv devices, the pump logic is SystemVerilog that runs
-inside ngspice through d_cosim, and nothing is drawn yet. The power stage is still the first cut's
-PMOS high side; the NMOS stage of the plan comes next.
+inside ngspice through d_cosim, and nothing is drawn yet. A clock monitor turns both switches and
+both pumps off, holds the soft-start tracking and the compensator at reset, and disarms the pump
+logic whenever no clock edge has come for about 50 ns, and until the bias is ready.
+
+The converter still places the first cut's PMOS high side (pmos_dead_time_driver and
+pmos_power_switches). The NMOS stage of the plan, an sg13_hv NMOS high side in an isolated p-well on
+a boot rail (dead_time_driver of 60 devices, boot_driver and power_switches), is built and runs in
+its block benches. A review of it (design review, R31 to R40) left repairs to make before it goes
+into the converter, chiefly a high-side turn-off longer than the blanking and a fallback timer that
+does not fire.
 
 ```
                  VBG ─► reference_ladder ─VSET─► soft_start ─VREF─► error_amplifier ─EAO─► pwm_comparator ─PWM─┐
-                          │ VHI, VLO                                   ▲ FB                   ▲ RAMP            │
+                          │ VHI, VLO                  ▲ READY         ▲ FB                   ▲ RAMP            │
                           ▼                                        compensator ◄─ VOUT_S    ramp_generator      ▼
- VOUT_S ─► sense_divider ─SENSE─► window_comparator x2                 ▲ FB                   ▲ CLK_H   dead_time_driver
+ VOUT_S ─► sense_divider ─SENSE─► window_comparator x2                 ▲ FB                   ▲ CLK_H   pmos_dead_time_driver
                                      │ ABOVE_H, BELOW_H            pump_feedforward ◄─ SRC_EN_H, SNK_EN_H    │ PG, NG
-                                     ▼ level_down                                                power_switches ─► SW
+                                     ▼ level_down          CLK_H ─► clock_monitor ─CLK_OK, READY    pmos_power_switches ─► SW
  CLK·EN, EN, VSEL, POR_N ─► pump_control (SystemVerilog, VDDL) ─src_en, snk_en─► level_up ─► current_pump ─► PUMP
 
  Board: SW ─ 10 nH, 0.314 ohm ─ VOUT ─ 100 nF, 10 mohm.   PUMP ─ 1 nH ─ VOUT.   VOUT ─ sense line ─ VOUT_S.
@@ -85,18 +93,58 @@ The window ADC, from its block benches at tt (run F):
 | Offset, systematic / sigma of 24 samples | ±0.5 mV / at most 1.4 mV | 0.09 / 1.30 mV |
 | Comparator current, enabled / disabled | at most 150 uA / 10 nA | 141 uA / 0.27 nA |
 
-Runs, all on 2026-12-23, from the schematic netlists of the commit that adds this table:
+The NMOS power stage, from its block benches (run G). The benches drive the stage open-loop at
+150 mA and about 40% duty; the high side's fallback edge is the ff_cold case.
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Switches with drive at 150 mA (power_stage_loss) | at most 62 mW at tt and ss_hot | 56.0 mW | 50.0 mW | 43.8 mW | 62.5 mW |
+| Drivers' own charge against the switch gate charge (drive_overhead) | at most 0.5 | 0.444 | 0.413 | 0.422 | 0.470 |
+| On-resistance, high / low side | | 307 / 232 mohm | 426 / 303 mohm | 266 / 198 mohm | 216 / 170 mohm |
+| Body-diode time, rising / falling edge (diode_time_rise, diode_time_fall) | at most 0.1 ns | 0.196 / 0.210 ns, unmet | 0 / 0.385 ns, unmet | 0.246 / 0.280 ns | 0.011 / 0 ns |
+| Boot rail above SW as HG rises (boot_headroom) | at least 2.5 V | 2.97 V | 2.75 V | 2.73 V | 3.15 V |
+| Highest BOOT above PGND | | 7.53 V | 7.64 V | 7.30 V | 6.99 V |
+| Driver's AVIN current | | 154 uA | 133 uA | 130 uA | 172 uA |
+
+The clock monitor, from its block bench (run H): CLK_OK falls 49.9 ns after the last clock edge at
+tt (63.8, 57.8 and 37.8 ns at ss_hot, ss_cold and ff_cold, against 35 to 65 ns), 54.6 ns with the
+clock held high (68.7 ns at ss_hot), and it draws 8.9 uA at tt.
+
+At 150 mA and 1.2 V, steady_150 breaks the input power down as follows (run B, tt, the first cut's
+PMOS stage): 180.1 mW out, filter 23.1 mW, high side 35.3 mW and low side 18.9 mW in their channels,
+gate drive 44.6 mW, the rest of the driver 17.3 mW, decoupling 2.8 mW, body diodes 1.4 mW,
+controller (AVIN and VDDL) 6.7 mW and the pump's output stage 0.2 mW, which add up to 330.2 mW
+against 331.3 mW in (-0.31%). The drivers are counted by what they draw from their rail, because
+the charge lost in the gate resistance of the devices they drive shows in no device current.
+
+The mode changes, from `make modes` at tt (run M):
+
+| Run | Conditions | Result |
+|---|---|---|
+| vsel_change | 100 mA, 1.2 to 1.0 V at 0.3 us and back at 1.3 us | settles in 670 / 645 ns, 0 pump pulses; 16.1 / -6.4 mV at the end of each 1 us, where the output has not reached its new setting |
+| enable_cycle | 200 mA, EN low from 0.3 to 1.3 us | the bench's sink pulls the output to -0.74 V while disabled; +132 mV overshoot on restart, settles in 742 ns, 0 pulses |
+| clock_late | 20 mA, clock 2 us after EN | waits at -0.42 V with no pulse; settles in 1225 ns from the clock's start, 0 pulses |
+| clock_pause | 150 mA, clock low for 200 ns at 0.3 us | fails: the output falls by 1277 mV, one pump pulse, and it ends 42 mV low at 1.3 us |
+
+Runs, all on 2026-12-23. A and C to F are from the schematic netlists of commit 236c652, before the
+clock monitor was added; B's loss breakdown, G, H and M are from this commit's:
 
 - A: `signoff sim signoff/peak_window.toml load_rise --corner tt --at phase_ns=0,5`, and the same
   for load_fall. The first droop of the rising step is the deepest point in the first 50 ns;
   the peak comes from a second droop about 200 ns later (design notes, "Second droop after the
   rising step").
-- B: `signoff sim signoff/peak_window.toml steady_150 --corner tt --at vsel=1`, and `vsel=0`.
+- B: `signoff sim signoff/peak_window.toml steady_150 --corner tt --at vsel=1`, and `vsel=0`; the
+  loss breakdown from the vsel=1 run with the clock monitor in place.
 - C: `signoff sim signoff/peak_window.toml power_down bias_startup --corner tt`.
 - D: the compensator block bench, which multiplies the simulated amplifier and compensator by a
   written plant model with 3 ns of delay; it is a prediction, not the converter's loop gain.
 - E: `signoff sim signoff/peak_window.toml logic_reset`.
 - F: `signoff sim signoff/peak_window.toml window_comparator_bench window_adc_bench --corner tt`.
+- G: `signoff sim signoff/peak_window.toml power_switches_bench dead_time_driver_bench
+  boot_driver_bench` at each corner, on this commit's blocks except the boot_driver's pull-down gate
+  driver, then 6 um rather than 16 um.
+- H: `signoff sim signoff/peak_window.toml clock_monitor_bench` at each corner.
+- M: `make mode-<run>` by hand at tt, on this commit's converter netlist.
 
 At the other corners the same runs give, for the load steps: 17.9 to 40.6 mV and 139 to 502 ns on
 the rising step (ss_hot the deepest, 40.6 mV), and 7.4 to 40.3 mV and 299 to 463 ns on the falling
@@ -131,11 +179,13 @@ the netlists and the logic, and then `signoff run signoff/peak_window.toml`. Oth
 |---|---|
 | `make load-steps` | load_rise and load_fall at tt, clock phases 0 and 5 ns (`PHASES=2.5,7.5` for the others), through `sim/by_hand.toml` |
 | `make speed` | 200 ns of steady_150 at tt, and the CPU seconds per simulated ns from ngspice's own account |
-| `make guess` | saves the operating point of the last `make speed` run into `benches/guess.sp`, which every regulating bench starts from; run it after each change of the converter's netlist |
+| `make guess` | saves the operating point of the last `make speed` run into `benches/guess.sp`, which every regulating bench starts from (with `benches/monitor_guess.sp` for the clock monitor's nodes, which it predates); run it after each change of the converter's netlist |
+| `make modes` | the mode changes at tt (VSEL both ways, EN low and high under load, the clock late and paused), each in `build/modes/<run>` with its figures in `figures.txt`, failures too |
+| `make losses` | writes `benches/losses_save.sp` and `benches/losses_let.sp`, the power stage's loss groups that every converter deck saves, from the netlists; a unit test fails while they are stale |
 | `make blocks` | every block bench at tt, by hand, in `build/blocks` |
 
 `sim/by_hand.toml` adds the converter benches that CI does not run yet (steady_200, startup,
-startup_prebias, loop_gain), for `signoff sim sim/by_hand.toml BENCH --corner tt`.
+startup_prebias, loop_gain) and the mode changes, for `signoff sim sim/by_hand.toml BENCH --corner tt`.
 
 ## Sign-off
 
