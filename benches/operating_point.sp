@@ -36,5 +36,5 @@
 * keeps the operating point from converging, so that setting starts from zero.
 .if (vsel > 0.5)
 .include guess.sp
-.endif
 .include monitor_guess.sp
+.endif

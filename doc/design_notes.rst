@@ -532,3 +532,9 @@ Steady starts failed once the clock monitor was wired in
    then found no operating point by gmin or source stepping and fell back to ngspice's transient
    one, likely because the start-up's cycle sits a few millivolts and a few tens of millivolts of
    EAO away from the fitted values that operating_point.sp sets with .ic. It was not kept.
+
+1.0 V operating point with the monitor's nodesets
+   With the monitor's nodesets applied at both settings, the first clean-clone CI run of this
+   delivery found no operating point for steady_150 at tt and 1.0 V (regulation_typical gave no
+   value). The 1.0 V setting starts from zero, as before, and takes the nodesets only with the saved
+   point at 1.2 V; a run by hand of steady_150 at tt and 1.0 V then converged by gmin stepping.
