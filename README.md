@@ -59,19 +59,21 @@ the last column. A dash means no figure yet, with the reason in the notes below 
 
 | Row | Limit | Typical figure | Run |
 |---|---|---|---|
-| Peak deviation, 20 to 200 mA, clock phase 0 / 5 ns | at most 50 mV (35 mV stretch) | 47.2 / 46.4 mV (first droop 25.1 / 29.8 mV) | A |
-| Peak deviation, 200 to 20 mA, phase 0 / 5 ns | at most 50 mV (35 mV stretch) | 20.3 / 31.0 mV | A |
-| Recovery to 12 mV, rising step, phase 0 / 5 ns | at most 800 ns | 475 / 370 ns | A |
-| Recovery to 12 mV, falling step, phase 0 / 5 ns | at most 800 ns | 345 / 890 ns, unmet at phase 5 | A |
-| Window trip after the rising step (trip_mv, trip_ns) | at least -20 mV | -17.2 mV 15.1 ns after the step (phase 0) | A |
-| Window trip after the falling step | at most 20 mV | +11.4 mV 10.8 ns after the step (phase 0) | A |
-| Pump on-time, rising / falling step, phase 0 | above zero | 133 ns (20.8 nC) / 71 ns (-11.2 nC) | A |
-| Highest VDDL-side net above VDDL, load steps | at most 150 mV | 59 to 69 mV | A |
-| Regulation at 150 mA, 1.2 V (regulation_typical, regulation) | ±1% (±2% over corners) | +0.042% (1.2005 V) | B |
-| Regulation at 150 mA, 1.0 V | ±1% (±2% over corners) | +0.043% (1.0004 V) | B |
-| Drift of the output across the steady window, 1.2 / 1.0 V | ±2 mV | 0.22 / 0.11 mV | B |
+| Peak deviation, 20 to 200 mA, clock phase 0 / 5 ns | at most 50 mV (35 mV stretch) | 47.6 / 46.8 mV | A |
+| Peak deviation, 200 to 20 mA, phase 0 / 5 ns | at most 50 mV (35 mV stretch) | 20.9 / 31.4 mV | A |
+| Recovery to 12 mV, rising step, phase 0 / 5 ns | at most 800 ns | 465 / 470 ns | A |
+| Recovery to 12 mV, falling step, phase 0 / 5 ns | at most 800 ns | 415 / 426 ns | A |
+| Window trip after the rising step (trip_mv) | at least -20 mV | -17.3 mV (phase 0) | A |
+| Window trip after the falling step | at most 20 mV | +11.4 mV (phase 0) | A |
+| Pump on-time, rising / falling step, phase 0 | above zero | 134 / 75 ns | A |
+| Highest VDDL-side net above VDDL, load steps | at most 150 mV | 57 to 70 mV | A |
+| Largest switch VDS, load steps / steady | at most 4.0 V (project rows) | 4.50 / 4.47 / 4.40 V, unmet | A, B |
+| Regulation at 150 mA, 1.2 V (regulation_typical, regulation) | ±1% (±2% over corners) | +0.036% (1.2004 V) | B |
+| Regulation at 150 mA, 1.0 V | ±1% (±2% over corners) | +0.036% (1.0004 V) | B |
+| Drift of the output across the steady window, 1.2 V | ±2 mV | 0.16 mV | B |
+| Loss breakdown against the input power (loss_balance) | ±2% | -0.31% | B |
 | Efficiency at 150 mA, 1.2 V | at least 65% (72% stretch) | 54.4%, unmet; 51.3% at 1.0 V | B |
-| Controller current from AVIN | at most 2 mA | 2.0033 mA, unmet | B |
+| Controller current from AVIN | at most 2 mA | 2.0173 mA, unmet | B |
 | Ripple at 200 mA, with mismatch | at most 25 mV | — (1); 11.6 mV at 150 mA | B |
 | Pump pulses at a steady 200 mA | 0 | — (1) | |
 | Start-up to 2%, 20 mA, both settings | at most 2 us | — (1) | |
@@ -106,6 +108,10 @@ The NMOS power stage, from its block benches (run G). The benches drive the stag
 | Highest BOOT above PGND | | 7.53 V | 7.64 V | 7.30 V | 6.99 V |
 | Driver's AVIN current | | 154 uA | 133 uA | 130 uA | 172 uA |
 
+With the 16 um pull-down gate driver of this commit, power_stage_loss is 56.7 mW at tt and 51.7 mW at
+ss_hot, drive_overhead 0.493 and 0.465, and boot_headroom 2.92 and 2.70 V (run G2); the CI run
+repeats them at every corner (56.7 mW and 0.493 at tt, 51.7 mW and 0.465 at ss_hot, both met).
+
 The clock monitor, from its block bench (run H): CLK_OK falls 49.9 ns after the last clock edge at
 tt (63.8, 57.8 and 37.8 ns at ss_hot, ss_cold and ff_cold, against 35 to 65 ns), 54.6 ns with the
 clock held high (68.7 ns at ss_hot), and it draws 8.9 uA at tt.
@@ -126,15 +132,15 @@ The mode changes, from `make modes` at tt (run M):
 | clock_late | 20 mA, clock 2 us after EN | waits at -0.42 V with no pulse; settles in 1225 ns from the clock's start, 0 pulses |
 | clock_pause | 150 mA, clock low for 200 ns at 0.3 us | fails: the output falls by 1277 mV, one pump pulse, and it ends 42 mV low at 1.3 us |
 
-Runs, all on 2026-12-23. A and C to F are from the schematic netlists of commit 236c652, before the
-clock monitor was added; B's loss breakdown, G, H and M are from this commit's:
+Runs, all on 2026-12-23. A and B are from the clean-clone CI run of this commit's converter
+netlist (run CI below), C to F from commit 236c652's netlists, before the clock monitor was added,
+and G, H and M from this commit's:
 
-- A: `signoff sim signoff/peak_window.toml load_rise --corner tt --at phase_ns=0,5`, and the same
-  for load_fall. The first droop of the rising step is the deepest point in the first 50 ns;
-  the peak comes from a second droop about 200 ns later (design notes, "Second droop after the
-  rising step").
-- B: `signoff sim signoff/peak_window.toml steady_150 --corner tt --at vsel=1`, and `vsel=0`; the
-  loss breakdown from the vsel=1 run with the clock monitor in place.
+- A: load_rise and load_fall at clock phases 0 and 5 ns in the CI run (`make test`), from the
+  figures that each run's post printed. The deepest point of the rising step is a second droop
+  about 200 ns after the step (design notes, "Second droop after the rising step").
+- B: steady_150 at both settings in the CI run; the loss breakdown is from its tt, 1.2 V run, and
+  the 1.0 V figures from `signoff sim signoff/peak_window.toml steady_150 --corner tt --at vsel=0`.
 - C: `signoff sim signoff/peak_window.toml power_down bias_startup --corner tt`.
 - D: the compensator block bench, which multiplies the simulated amplifier and compensator by a
   written plant model with 3 ns of delay; it is a prediction, not the converter's loop gain.
@@ -143,16 +149,19 @@ clock monitor was added; B's loss breakdown, G, H and M are from this commit's:
 - G: `signoff sim signoff/peak_window.toml power_switches_bench dead_time_driver_bench
   boot_driver_bench` at each corner, on this commit's blocks except the boot_driver's pull-down gate
   driver, then 6 um rather than 16 um.
+- G2: `signoff sim signoff/peak_window.toml power_switches_bench boot_driver_bench` at tt and ss_hot
+  on this commit's blocks.
 - H: `signoff sim signoff/peak_window.toml clock_monitor_bench` at each corner.
 - M: `make mode-<run>` by hand at tt, on this commit's converter netlist.
 
-At the other corners the same runs give, for the load steps: 17.9 to 40.6 mV and 139 to 502 ns on
-the rising step (ss_hot the deepest, 40.6 mV), and 7.4 to 40.3 mV and 299 to 463 ns on the falling
-step, with no figure at ss_hot, phase 5 ns, where the output sits above the window's upper trip
-before the step. At ss_hot the operating point of load_rise converges only through ngspice's
-transient fallback, so a node there may start unsettled. The 1.2 V steady runs are within 0.33% at every corner (54.4 to 58.8% efficiency
-at tt, ss_hot and ss_cold, 48.7% at ff_cold); at 1.0 V the operating point fails at ss_hot, ss_cold
-and ff_cold.
+At the other corners the CI run gives, for the load steps: 17.9 to 43.8 mV and 101 to 647 ns on the
+rising step (ss_cold at phase 5 the deepest, 43.8 mV), and 7.1 to 44.7 mV and 326 to 463 ns on the
+falling step. At ss_hot, phase 5 ns, the output sits above the window's upper trip before the falling
+step, so the figure script refuses that run and its rows get no value. The 1.2 V steady runs are
+within 0.29% at every corner (54.4% efficiency at tt, 58.4% at ss_hot, 58.8% at ss_cold and 48.6%
+at ff_cold, with the loss breakdown within 1.7% of the input everywhere); at ss_hot the output still
+drifts 13.2 mV across the window, because the run starts from the operating point saved at tt. At
+1.0 V the operating point fails at ss_hot, ss_cold and ff_cold.
 
 Notes:
 
@@ -229,5 +238,7 @@ bench at tt, from ngspice's "Transient analysis time" in the runs above:
 
 The by-hand figures are from runs of 2026-12-23 made before the pump feed-forward was added. Run
 times vary by about a quarter from run to run on a loaded machine. The whole CI run's wall time is printed at its
-end by `.ci/run` (`CI wall time`). The clean-clone run of commit 236c652 on 2026-12-23 took 2085 s
-(35 minutes) on the 8-core machine, above the 30-minute aim, and ended SIGNOFF OPEN.
+end by `.ci/run` (`CI wall time`). The clean-clone run of commit 1d34c6d on 2026-12-23 (run CI)
+took 3378 s (56 minutes) on the 8-core machine, above the 30-minute aim and the 45-minute limit,
+and ended SIGNOFF OPEN with 44 of 77 items passed. The converter benches still carry the first cut's
+driver; the NMOS stage's lean driver is what the run-cost budget counts on.
