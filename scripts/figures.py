@@ -232,18 +232,25 @@ def drift(waves, start, stop):
     return {"drift_mv": 1e3 * abs(last - first)}
 
 
+def pin_power(waves, start, stop):
+    """Average power into each supply pin, in W: PVIN against PGND, AVIN and VDDL against ground."""
+    time, pvin, pgnd = need(waves, "time", "v_pvin", "v_pgnd")
+    powers = {}
+    for pin, volts in (("pvin", pvin - pgnd), ("avin", None), ("vddl", None)):
+        if volts is None:
+            volts, = need(waves, f"v_{pin}")
+        amps, = need(waves, f"i_{pin}")
+        powers[pin] = mean(time, volts * amps, start, stop)
+    return powers
+
+
 def steady(waves, start, stop, target):
     """Efficiency, output error, ripple and controller current over [start, stop].
 
     The power in is taken at the IP's pins: PVIN against PGND, AVIN and VDDL against ground.
     """
-    time, vout, iload, pvin, pgnd = need(waves, "time", "vout", "iload", "v_pvin", "v_pgnd")
-    power_in = 0.0
-    for pin, volts in (("pvin", pvin - pgnd), ("avin", None), ("vddl", None)):
-        if volts is None:
-            volts, = need(waves, f"v_{pin}")
-        amps, = need(waves, f"i_{pin}")
-        power_in += mean(time, volts * amps, start, stop)
+    time, vout, iload = need(waves, "time", "vout", "iload")
+    power_in = sum(pin_power(waves, start, stop).values())
     power_out = mean(time, vout * iload, start, stop)
     if power_in <= 0:
         raise BadInput("the supplies deliver no power")
@@ -286,17 +293,17 @@ def losses(waves, start, stop):
     what AVIN and VDDL deliver, which includes the driver's AVIN-side logic and the pump's bias.
     """
     time, vout, iload, sw, il, pump, ipump = need(waves, "time", "vout", "iload", "v_sw", "i_l", "v_pump", "i_pump")
-    power_in = steady(waves, start, stop, 1.0)["pin_mw"]
+    powers = {pin: 1e3 * watts for pin, watts in pin_power(waves, start, stop).items()}
+    power_in = sum(powers.values())
+    if power_in <= 0:
+        raise BadInput("the supplies deliver no power")
     power_out = 1e3 * mean(time, vout * iload, start, stop)
     parts = {"filter_mw": 1e3 * mean(time, sw * il + pump * ipump, start, stop) - power_out}
     for group in LOSS_GROUPS:
         values, = need(waves, f"p_{group}")
         parts[f"{group}_mw"] = 1e3 * mean(time, values, start, stop)
     parts["diode_mw"] = 1e3 * mean(time, diode_power(waves), start, stop)
-    parts["controller_mw"] = 0.0
-    for pin in ("avin", "vddl"):
-        volts, amps = need(waves, f"v_{pin}", f"i_{pin}")
-        parts["controller_mw"] += 1e3 * mean(time, volts * amps, start, stop)
+    parts["controller_mw"] = powers["avin"] + powers["vddl"]
     for name, value in parts.items():
         if value < -0.05 * abs(power_in):
             raise BadInput(f"{name} is {value:.3g} mW, a loss that delivers power")
@@ -468,10 +475,10 @@ def stop_of(waves):
 def steady_bench(waves, setting, count_pumps):
     start = STEADY_END - STEADY_CYCLES * PERIOD
     parts = [lambda: steady(waves, start, STEADY_END, setting), lambda: drift(waves, start, STEADY_END)]
-    if not count_pumps:
-        parts.append(lambda: losses(waves, start, STEADY_END))
     if count_pumps:
         parts.append(lambda: pump_fires(waves, start, STEADY_END))
+    else:
+        parts.append(lambda: losses(waves, start, STEADY_END))
     return parts
 
 
