@@ -75,16 +75,26 @@ speed: logic
 	  printf "cpu_s_per_ns = %.3f\n", cpu / ns}' build/speed/speed.log
 
 # The regulating benches start from a saved operating point, because ngspice often fails to find
-# one from scratch. This saves the one that the last make speed found, without the nodes that
-# operating_point.sp sets itself, one line a node, so that a node that has gone away costs one
-# short warning.
+# one from scratch. This saves the one that the last make speed found (1.2 V) and that of
+# benches/point_1v0.sp (1.0 V), each without the nodes that operating_point.sp sets itself, one line
+# a node, so that a node that has gone away costs one short warning. Each run starts from the point
+# saved before, so make guess follows a change of the netlist only if it is small.
 HELD = vout|out_esr|xdut\.ng|xdut\.xdriver\.flag|xdut\.xcontroller\.(eao|ramp|xcompensator\.r2|xramp\.floor)
-guess: build/speed/speed.log
-	@grep -q 'Initial Transient Solution' $< || { echo "guess: no operating point in $<" >&2; exit 1; }
+SAVE_POINT = awk '/Initial Transient Solution/ {on = 1; next} \
+	on && NF == 2 && $$2 ~ /^-?[0-9]/ && $$1 !~ /\#|vmeas/ && $$1 !~ /^($(HELD))$$/ {print ".nodeset v(" $$1 ")=" $$2; n++} \
+	on && NF == 0 && n > 0 {exit}'
+
+guess: build/speed/speed.log build/point_1v0/point.log
+	@for log in $^; do grep -q 'Initial Transient Solution' $$log || { echo "guess: no operating point in $$log" >&2; exit 1; }; done
 	@{ echo "* operating point of the speed bench (steady_150 at tt, 1.2 V), saved by make guess"; \
-	  awk '/Initial Transient Solution/ {on = 1; next} \
-	    on && NF == 2 && $$2 ~ /^-?[0-9]/ && $$1 !~ /#|vmeas/ && $$1 !~ /^($(HELD))$$/ {print ".nodeset v(" $$1 ")=" $$2; n++} \
-	    on && NF == 0 && n > 0 {exit}' $<; } > benches/guess.sp
+	  $(SAVE_POINT) build/speed/speed.log; } > benches/guess.sp
+	@{ echo "* operating point of steady_150 at tt and 1.0 V, saved by make guess"; \
+	  $(SAVE_POINT) build/point_1v0/point.log; } > benches/guess_1v0.sp
+
+build/point_1v0/point.log: logic
+	@mkdir -p build/point_1v0
+	@ln -sfn $(CURDIR) 'build/point_1v0/$$root'
+	cd build/point_1v0 && $(NGSPICE) $(CURDIR)/benches/point_1v0.sp > point.log 2>&1
 
 # the loss groups of the power stage that every converter deck saves; run it after each change of
 # the power stage's netlists (a unit test fails while they are stale)

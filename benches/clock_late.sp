@@ -7,6 +7,7 @@ peak-window start-up with a late clock: EN at 100 ns, CLK from 2.1 us, 20 mA, ou
 .include solver.sp
 .param il_start=0
 .ic v(VOUT)=0
+.include stage_off.sp
 Iload VOUT load_return 20m
 .tran 50p 4.1u
 .include record.sp

@@ -8,10 +8,11 @@
 .param clock_delay=0
 .param setting={vsel > 0.5 ? 1.2 : 1.0}
 
-* steady values at the clock edge, measured at tt and fitted over the load
-.param il_start={iout_start + (vsel > 0.5 ? 37m : -8.5m) + 0.25*iout_start}
-.param cap_start={setting + (vsel > 0.5 ? 4.9m : 4.5m)}
-.param eao_start={(vsel > 0.5 ? 1.1341 : 1.0729) + 0.329*iout_start}
+* steady values at the clock edge, measured at tt with the NMOS stage (1.5 us runs at 20, 150 and
+* 200 mA and 1.2 V, and one at 150 mA and 1.0 V) and fitted over the load
+.param il_start={(vsel > 0.5 ? 100.3m : 60m) + 1.2*iout_start}
+.param cap_start={setting + (vsel > 0.5 ? 4.3m : 3.4m)}
+.param eao_start={(vsel > 0.5 ? 1.1175 : 1.0692) + 0.2536*iout_start}
 * At 3.6 V and 200 mA the operating point fails with EAO 5 mV below the integrator, and converges
 * with it 15 mV below. The other converter starts keep 5 mV.
 .param eao_edge={vdd > 3.45 && iout_start > 0.175 ? -15m : -5m}
@@ -32,9 +33,12 @@
 .ic v(xdut.xcontroller.xclock_monitor.timer)=0
 
 * ngspice often fails to find this operating point from its own zero start, so it starts from a
-* saved one (make guess writes it). The point is saved at the 1.2 V setting, and at 1.0 V it
-* keeps the operating point from converging, so that setting starts from zero.
+* saved one for each setting (make guess writes them). The power stage's logic is held at its state
+* at the clock edge.
 .if (vsel > 0.5)
 .include guess.sp
 .include monitor_guess.sp
+.else
+.include guess_1v0.sp
 .endif
+.include stage_guess.sp

@@ -3,7 +3,7 @@
 .control
 save v(VOUT) v(VOUT_S) v(VSENSE) i(Vload_meter) i(Vpump_meter)
 + v(PVIN) v(PGND) i(Vpvin_meter) v(AVIN) i(Vavin_meter) v(VDDL) i(Vvddl_meter)
-+ v(SW) v(xdut.pg) v(xdut.ng)
++ v(SW) v(xdut.hg) v(xdut.ng)
 + v(xdut.src_en_h) v(xdut.snk_en_h) v(xdut.xcontroller.above_h) v(xdut.xcontroller.below_h)
 + v(xdut.xcontroller.src_en) v(xdut.xcontroller.snk_en) v(xdut.xcontroller.above) v(xdut.xcontroller.below)
 + v(xdut.xcontroller.clk_gated) v(CLK) v(EN) v(VSEL) v(POR_N) i(Lout) v(PUMP)
@@ -24,8 +24,8 @@ let v_vddl = v(VDDL)
 let i_vddl = i(Vvddl_meter)
 let v_sw = v(SW)
 * the high side's gate and source, for its gate-source stress
-let v_hs_gate = v(xdut.pg)
-let v_hs_source = v(PVIN)
+let v_hs_gate = v(xdut.hg)
+let v_hs_source = v(SW)
 let v_ng = v(xdut.ng)
 let src_en_h = v(xdut.src_en_h)
 let snk_en_h = v(xdut.snk_en_h)

@@ -5,6 +5,8 @@
 * matrix in two thirds of the time that the default solver takes.
 
 * ngspice holds trtol at 1 for a circuit with XSPICE devices (here the pump logic and its bridges).
-* Raising it with xtrtol saves a fifth of the iterations of a steady run, but at 2 the load step
-* stops 258 ns after the step with a time step too small at PVIN, so it is left at 1.
-.option method=trap reltol=1e-3 rshunt=1e10 itl4=50 klu
+
+* With the NMOS stage the trapezoidal rule stops with a time step too small at PVIN at some falling
+* edges, as the low side's body diode takes the current, whatever its damping, abstol, vntol or
+* itl4. Gear at reltol 2e-3 passes those edges at about the trapezoidal rule's cost.
+.option method=gear reltol=2e-3 rshunt=1e10 itl4=50 klu

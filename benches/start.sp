@@ -3,6 +3,7 @@
 .include solver.sp
 .param il_start=0
 .ic v(VOUT)={vout_start}
+.include stage_off.sp
 Iload VOUT load_return 20m
 .tran 50p 1.8u
 .include record.sp

@@ -489,7 +489,7 @@ Operating point with the clock monitor
    CLK_OK. The saved operating point had no entries for the new nodes (see "Steady starts failed once
    the clock monitor was wired in" below).
 
-NMOS stage not yet in the converter
+NMOS stage not yet in the converter (previous delivery)
    A start-up into 150 mA at tt with the NMOS stage placed (a debug run by hand, EN at 100 ns) did
    not switch from 200 to 400 ns although READY was high, then ran at 77 to 89% duty and carried
    the output to 1.58 V by 625 ns, with the soft-start at 0.65 V, and stopped at 649.6 ns with a
@@ -497,6 +497,75 @@ NMOS stage not yet in the converter
    findings on this stage (design review, R31 to R34 and R36), that left too little time to bring
    the load steps back within their rows at every corner, so the converter keeps the first cut's
    stage in this delivery and the NMOS stage waits for those repairs.
+
+NMOS stage in the converter: operating point
+   With the NMOS stage placed, the steady start at tt and 1.2 V failed every gmin and source step,
+   with a singular matrix in the new driver. Node sets for the stage's logic at the clock edge (low
+   side on, boot capacitor at PVIN) let it converge at 150 mA, but not at 200 mA nor at 1.0 V. Held
+   with .ic instead (benches/stage_guess.sp), the 1.2 V point converges at 20, 150 and 200 mA
+   without any stepping. The 1.0 V point still failed, with or without the 1.2 V node sets, and now
+   starts from a point of its own saved by make guess (benches/guess_1v0.sp, from
+   benches/point_1v0.sp). The first of those was taken from a 1.6 us run at tt that started at the
+   1.2 V point and switched VSEL to 1.0 V at 20 ns.
+
+   Dropping the driver's EN_H input (READY is low whenever EN is) also broke the operating point at
+   150 mA, although the logic state is the same, so the input stays.
+
+NMOS stage in the converter: time step too small at PVIN
+   steady_150 at tt stopped at 178.4 ns with a time step too small at the PVIN bondwire. At that
+   falling edge the high side's gate had fallen, SW swung to -0.6 V and the low side's body diode
+   took the inductor's 0.52 A while NG was still at -0.36 V on its way up. Under the trapezoidal
+   rule the same kind of stop came back at other edges whatever was tried: xmu 0.3 passed that edge
+   but stopped a 1.0 V run at 288 ns, abstol 1e-9 stopped at 198 and 328 ns, vntol 1e-5 at 58 ns,
+   itl4 200 at the same 178.4 ns. Gear at reltol 1e-3 ran the first of those runs to its end
+   (350 ns) with 1.4 times the trapezoidal rule's time points, and gear at reltol 2e-3 ran both to
+   their end (350 and 400 ns) with 1.1 times, so the converter benches now run gear at reltol 2e-3.
+
+Low-side hold through the dead time (attempt 1 on R33, not kept)
+   To keep NG from floating in the dead time, MPDL's gate was made a NAND of the request and SWL, so
+   that the pull-down held NG at PGND until SW was seen low. NG then stayed within 70 mV of PGND,
+   but the pull-down now fought MPU's turn-on, and the low side's body diode conducted 0.338 ns on
+   the falling edge at tt against 0.210 ns before (dead_time_driver_bench), with SW down to -1.36 V.
+   The change was taken back.
+
+Efficiency below 65% (attempt 2, NMOS stage, measured)
+   With the NMOS stage in the converter, steady_150 at 1.2 V gives 51.7% at tt (348.5 mW in for
+   180.1 mW out), 53.0% at ss_hot, 54.7% at ss_cold and 50.0% at ff_cold, lower than the first cut's
+   54.4% at tt (run D of the README). The breakdown at tt: filter 22.9 mW, high side 60.1 mW and low
+   side 28.5 mW in their channels, gate drive 28.7 mW, the rest of the drivers 10.7 mW, boot supply
+   2.1 mW, decoupling 2.1 mW, body diodes 1.9 mW, controller 5.8 mW, pump 0.2 mW; the parts come to
+   343.1 mW (-1.57%). The drive fell from 61.9 to 39.4 mW as planned, but the channel losses rose
+   from 54.2 to 88.6 mW. In the waveforms of that run the high side's turn-off at the 0.52 A peak
+   takes about 0.5 ns: HG falls to about 0.4 V above SW within 0.4 ns and then SW falls from 3 V to
+   -0.9 V while the high side still carries 0.38 to 0.47 A, about 1.6 W at the worst point. The low
+   side shows 0.15 A with its gate at 0.1 V while SW rises. The stage's block bench, open-loop at
+   about the same current, gave 56.7 mW for switches and drive together; why the converter's edges
+   cost so much more has not been traced. The next attempt is a faster high-side pull-down (R31) with
+   the low side's fallback started from the high side's release (R35).
+
+Start values at the other corners (open)
+   The regulating benches start from values fitted at tt. At ss_hot the output then starts about
+   30 mV above its setting and settles only after about 200 ns, so the pump logic, which arms after
+   eight cycles inside the window, is still disarmed when the step comes at 250 ns, and neither pump
+   fires in the load steps at ss_hot; at ff_cold the sink pump does not fire on the falling step
+   either (63 mV). steady_150 drifts 8.7 mV at ss_hot and 4.7 mV at ff_cold. Runs of 1.5 us at 150 mA
+   and 1.2 V at ss_hot, ss_cold and ff_cold were started to fit start values for each corner. The
+   ss_hot run gives, at the clock edge, 0.499 A in the inductor (0.279 A at tt), the integrator at
+   1.127 V (1.155 V), EAO 4.8 mV above it (4.5 mV below at tt), the ramp at 1.401 V against the
+   1.603 V that the start sets, and its floor at 0.877 V. None of it is used in this delivery,
+   because no converter run could be repeated with it before the CI run. ss_hot and ss_cold share
+   their supply and every parameter the decks can see, so the start also needs a way to tell the
+   temperature apart.
+
+Mode changes with the NMOS stage (open)
+   At tt, clock_pause stopped at 816.8 ns and enable_cycle at 1609.8 ns with a time step too small at
+   PVIN, under gear too. clock_late, a start from rest, found no operating point: the disabled
+   converter's boot rail has no DC path. The starts from rest (start.sp, clock_late.sp) and
+   power_down now hold the stage's logic and the boot rail at 0.6 V below PVIN for the operating
+   point (benches/stage_off.sp), which converged for clock_late's first nanosecond and for power_down
+   at tt and ff_cold, but not at ss_hot and ss_cold; clock_late was not rerun to its end. power_down
+   then reads 25.4 uA at tt and 23.6 uA at ff_cold, nearly all from PVIN, against 0.226 uA with the
+   first cut's stage, most likely the boot capacitor charging from its set value (open).
 
 Mode changes
 ------------
@@ -538,3 +607,266 @@ Steady starts failed once the clock monitor was wired in
    delivery found no operating point for steady_150 at tt and 1.0 V (regulation_typical gave no
    value). The 1.0 V setting starts from zero, as before, and takes the nodesets only with the saved
    point at 1.2 V; a run by hand of steady_150 at tt and 1.0 V then converged by gmin stepping.
+
+Corner crossings
+----------------
+
+Each block bench, with bias_startup and power_down, was run once by hand at the crossings that no
+locked corner covers, with ``signoff sim sim/crossings.toml BENCH --corner CROSSING --samples 0``
+on the blocks of commit 73fb55e (the converter of power_down then still had the first cut's PMOS
+stage). The crossings are fast_hot_low (ff, 3.0 V, 85 C, bcs passives), slow_bcs (ss, 3.0 V, 85 C,
+bcs passives) and fast_wcs (ff, 3.6 V, -40 C, wcs passives). Slow and cold is the locked ss_cold,
+where CI runs only a few block benches, so the others were run there the same way. power_down runs
+at its row's 85 C whatever the crossing. Mismatch rows were not run. Of 166 row checks, 124 met, 29
+missed and 13 found no operating point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 64
+
+   * - Block
+     - Crossing
+     - Result
+   * - bias
+     - slow_cold
+     - all 1 rows met
+   * - bias
+     - fast_hot_low
+     - all 1 rows met
+   * - bias
+     - slow_bcs
+     - all 1 rows met
+   * - bias
+     - fast_wcs
+     - all 1 rows met
+   * - bias (start-up)
+     - fast_hot_low
+     - all 1 rows met
+   * - bias (start-up)
+     - slow_bcs
+     - all 1 rows met
+   * - bias (start-up)
+     - fast_wcs
+     - all 1 rows met
+   * - boot_driver
+     - fast_hot_low
+     - all 1 rows met
+   * - boot_driver
+     - slow_bcs
+     - all 1 rows met
+   * - boot_driver
+     - fast_wcs
+     - all 1 rows met
+   * - clock_monitor
+     - fast_hot_low
+     - all 2 rows met
+   * - clock_monitor
+     - slow_bcs
+     - all 2 rows met
+   * - clock_monitor
+     - fast_wcs
+     - all 2 rows met
+   * - compensator
+     - slow_cold
+     - all 2 rows met
+   * - compensator
+     - fast_hot_low
+     - all 2 rows met
+   * - compensator
+     - slow_bcs
+     - all 2 rows met
+   * - compensator
+     - fast_wcs
+     - all 2 rows met
+   * - converter (power-down)
+     - fast_hot_low
+     - all 2 rows met
+   * - converter (power-down)
+     - slow_bcs
+     - 0 of 2 met; missed: supply_clock_running_ua (no operating point), supply_ua (no operating point)
+   * - converter (power-down)
+     - fast_wcs
+     - all 2 rows met
+   * - current_pump
+     - slow_cold
+     - all 4 rows met
+   * - current_pump
+     - fast_hot_low
+     - all 4 rows met
+   * - current_pump
+     - slow_bcs
+     - all 4 rows met
+   * - current_pump
+     - fast_wcs
+     - all 4 rows met
+   * - dead_time_driver
+     - slow_cold
+     - 0 of 2 met; missed: diode_fall_ns = 0.2956 ns, diode_rise_ns = 0.291 ns
+   * - dead_time_driver
+     - fast_hot_low
+     - 0 of 2 met; missed: diode_fall_ns = 0.3297 ns, diode_rise_ns = 0.2343 ns
+   * - dead_time_driver
+     - slow_bcs
+     - 0 of 2 met; missed: diode_fall_ns = 0.4797 ns, diode_rise_ns = 0.2954 ns
+   * - dead_time_driver
+     - fast_wcs
+     - all 2 rows met
+   * - error_amplifier
+     - slow_cold
+     - all 3 rows met
+   * - error_amplifier
+     - fast_hot_low
+     - 2 of 3 met; missed: gbw_mhz = 169.5 MHz
+   * - error_amplifier
+     - slow_bcs
+     - 2 of 3 met; missed: gbw_mhz = 161.5 MHz
+   * - error_amplifier
+     - fast_wcs
+     - all 3 rows met
+   * - level_down
+     - slow_cold
+     - all 2 rows met
+   * - level_down
+     - fast_hot_low
+     - all 2 rows met
+   * - level_down
+     - slow_bcs
+     - all 2 rows met
+   * - level_down
+     - fast_wcs
+     - all 2 rows met
+   * - level_up
+     - slow_cold
+     - 0 of 2 met; missed: delay_fall_ns = 0.7631 ns, delay_rise_ns = 0.8099 ns
+   * - level_up
+     - fast_hot_low
+     - 0 of 2 met; missed: delay_fall_ns = 0.5686 ns, delay_rise_ns = 0.5239 ns
+   * - level_up
+     - slow_bcs
+     - 0 of 2 met; missed: delay_fall_ns = 0.9517 ns, delay_rise_ns = 0.9673 ns
+   * - level_up
+     - fast_wcs
+     - all 2 rows met
+   * - power_switches
+     - slow_cold
+     - all 2 rows met
+   * - power_switches
+     - fast_hot_low
+     - all 2 rows met
+   * - power_switches
+     - slow_bcs
+     - all 2 rows met
+   * - power_switches
+     - fast_wcs
+     - 0 of 2 met; missed: drive_ratio = 0.5562, switch_loss_mw = 65.18 mW
+   * - pump_feedforward
+     - slow_cold
+     - all 3 rows met
+   * - pump_feedforward
+     - fast_hot_low
+     - all 3 rows met
+   * - pump_feedforward
+     - slow_bcs
+     - all 3 rows met
+   * - pump_feedforward
+     - fast_wcs
+     - all 3 rows met
+   * - pwm_comparator
+     - slow_cold
+     - all 1 rows met
+   * - pwm_comparator
+     - fast_hot_low
+     - all 1 rows met
+   * - pwm_comparator
+     - slow_bcs
+     - all 1 rows met
+   * - pwm_comparator
+     - fast_wcs
+     - all 1 rows met
+   * - ramp_generator
+     - slow_cold
+     - all 1 rows met
+   * - ramp_generator
+     - fast_hot_low
+     - all 1 rows met
+   * - ramp_generator
+     - slow_bcs
+     - all 1 rows met
+   * - ramp_generator
+     - fast_wcs
+     - 0 of 1 met; missed: iq_ua = 157.9 uA
+   * - reference_ladder
+     - slow_cold
+     - all 1 rows met
+   * - reference_ladder
+     - fast_hot_low
+     - all 1 rows met
+   * - reference_ladder
+     - slow_bcs
+     - all 1 rows met
+   * - reference_ladder
+     - fast_wcs
+     - all 1 rows met
+   * - sense_divider
+     - slow_cold
+     - all 1 rows met
+   * - sense_divider
+     - fast_hot_low
+     - all 1 rows met
+   * - sense_divider
+     - slow_bcs
+     - all 1 rows met
+   * - sense_divider
+     - fast_wcs
+     - all 1 rows met
+   * - soft_start
+     - slow_cold
+     - all 1 rows met
+   * - soft_start
+     - fast_hot_low
+     - all 1 rows met
+   * - soft_start
+     - slow_bcs
+     - all 1 rows met
+   * - soft_start
+     - fast_wcs
+     - all 1 rows met
+   * - window_adc
+     - slow_cold
+     - 2 of 4 met; missed: above_trip_slope_mv = 21.71 mV, below_trip_slope_mv = -21.06 mV
+   * - window_adc
+     - fast_hot_low
+     - 2 of 4 met; missed: above_trip_slope_mv = 23.07 mV, below_trip_slope_mv = -22.37 mV
+   * - window_adc
+     - slow_bcs
+     - 2 of 4 met; missed: above_trip_slope_mv = 23.24 mV, below_trip_slope_mv = -22.61 mV
+   * - window_adc
+     - fast_wcs
+     - 0 of 4 met; missed: above_trip_mv (no operating point), above_trip_slope_mv (no operating point), below_trip_mv (no operating point), below_trip_slope_mv (no operating point)
+   * - window_comparator
+     - slow_cold
+     - 5 of 7 met; missed: delay_fall_ns = 3.106 ns, delay_rise_ns = 2.942 ns
+   * - window_comparator
+     - fast_hot_low
+     - 5 of 7 met; missed: delay_fall_ns = 2.911 ns, delay_rise_ns = 2.838 ns
+   * - window_comparator
+     - slow_bcs
+     - 5 of 7 met; missed: delay_fall_ns = 3.101 ns, delay_rise_ns = 3.014 ns
+   * - window_comparator
+     - fast_wcs
+     - 0 of 7 met; missed: delay_fall_ns (no operating point), delay_rise_ns (no operating point), excursion_trip_ns (no operating point), hysteresis_mv (no operating point), iq_ua (no operating point), off_na (no operating point), offset_mv (no operating point)
+
+Window comparator at ff with wcs passives (open)
+   At fast_wcs the window comparator and the window ADC find no operating point at -40 C. Run at
+   27 C instead, the comparator chatters about its trip point (OUT toggles 11 times in 80 ns on the
+   slow sweep), the hysteresis falls to 0.99 mV and the static trips to +9.6 and -8.6 mV. At ff_cold,
+   with bcs passives, it behaves normally. The likely cause is too much loop gain in the positive
+   feedback through the cross-coupling capacitors and rppd loads when fast devices meet high
+   resistors. Not mended yet; it stands in signoff/pending under corner_crossings.
+
+Other misses at the crossings (open)
+   level_up takes 0.52 to 0.97 ns at the slow and low-supply crossings against 0.5 ns, the error
+   amplifier reaches 162 to 170 MHz hot, the ramp generator draws 158 uA at fast_wcs, and the power
+   stage's bench gives 65.2 mW and a drive ratio of 0.556 at fast_wcs (64.9 mW and 0.556 at
+   ff_cold, so from the 3.6 V input rather than the passives). power_down found no operating point
+   at slow_bcs. The diode times, comparator delays and slope trips miss as they do at tt.

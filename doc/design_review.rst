@@ -115,17 +115,17 @@ that is not built yet, and the part stands in signoff/pending.
      - The converter costs 2.8 s of CPU per simulated ns (gear at reltol 1e-4), so the load step, start-ups, loop gain and steady_200 had no figure in CI.
      - serious
      - Trapezoidal rule at the default reltol, checked once against gear at 1e-4 on a whole load_rise (0.002 mV apart); KLU; merged resistor segments outside the window ADC; benches that start at a steady cycle; the load step split into load_rise and load_fall of 1.25 us. The lean driver of the NMOS power stage is the next cut.
-     - make speed and the run-time table of the README (here, 0.80 s per ns against 0.5, and the plan's 0.25); load_rise and load_fall to their end in CI at every corner (here; at ss_hot, phase 5 ns, load_fall runs to its end but gives no figure); steady_200, start-ups and loop_gain to their end in CI (to come).
+     - make speed and the run-time table of the README (here, 0.66 s per ns with the NMOS stage and gear at reltol 2e-3, against 0.3); load_rise, load_fall and steady_150 to their end in CI at every corner (here); steady_200, start-ups and loop_gain to their end in CI (to come, by hand through sim/by_hand.toml until then).
    * - R16
      - Efficiency is 54.4% at tt and the PMOS high side cannot reach 65% at ss_hot.
      - serious
      - NMOS high side on a boot rail, lean driver, loss breakdown in steady_150.
-     - Efficiency row at every corner and the breakdown (to come).
+     - efficiency row on steady_150 at every corner, with the loss breakdown and the loss_balance row (here).
    * - R17
      - ngspice stops at ss_hot and ss_cold in the SW-released pull-down of the high-side final stage.
      - serious
      - SW drives only small detectors whose output is one logic edge.
-     - Every converter bench to its end at every corner (to come, with the lean driver).
+     - load_rise, load_fall and steady_150 to their end at every corner in CI, with the NMOS stage and its lean driver (here); steady_200, start-ups and loop_gain at every corner (to come).
    * - R18
      - The steady runs began 70 mV from steady state and reached their operating point only through the transient fallback.
      - moderate
@@ -135,17 +135,17 @@ that is not built yet, and the part stands in signoff/pending.
      - The boot PMOS gated by the high-side gate empties the boot capacitor on every soft rising edge.
      - serious
      - Boot PMOS gated from a BOOT-SW copy of the low side's on state.
-     - boot_driver bench (to come).
+     - boot_driver bench, printing the boot PMOS's charge each way and the boot rail's headroom, with the boot_headroom row at every corner (here).
    * - R20
      - The high side's release crosses the level shifter after SW has risen, so its body diode conducts 0.9 to 1.4 ns.
      - serious
      - The request crosses the shifter while the low side turns off; a BOOT-SW detector releases the final stage.
-     - boot_driver bench, diode time per rising edge (to come).
+     - diode_time_rise row on the dead_time_driver bench at tt and ss_hot (here, missed; R32).
    * - R21
      - The ss_hot loss budget took a driver overhead of a fifth of the measured one and left out the decoupling and diode losses.
      - serious
      - Driver charge held to 50% of the switch gate charge; budget counts decoupling and diodes.
-     - Power-stage bench and steady_150 breakdown at ss_hot (to come).
+     - power_stage_loss and drive_overhead rows on the power-stage bench at tt and ss_hot (here); the steady_150 breakdown at every corner (here).
    * - R22
      - 0.3 s per ns over 19 us per corner does not fit CI's time.
      - moderate
@@ -155,12 +155,12 @@ that is not built yet, and the part stands in signoff/pending.
      - Hard fallback edges are routine in every start-up and would slew SW at 50 to 100 V/ns.
      - moderate
      - Hard edges go through a smaller fallback device.
-     - Start-up from 0 V at ff_cold, fastest SW slew (to come).
+     - sw_slew_max_v_per_ns of the boot_driver bench at ff_cold (here, printed, no row; R38); start-up from 0 V at ff_cold (to come).
    * - R24
      - The controller current sits at its limit (2.0007 mA).
      - moderate
      - 1.7 mA budget with 0.25 mA for latch, detectors, shifters and monitor.
-     - Quiescent row on steady_150 at tt (here, still missed); the lean driver's logic (to come).
+     - quiescent_current row on steady_150 at tt, with the lean driver in the converter (here).
    * - R25
      - The window comparators' outputs and the logic inputs had names that differ only in case, so ngspice joined them and clamped the node at 1.57 V.
      - serious
@@ -175,7 +175,7 @@ that is not built yet, and the part stands in signoff/pending.
      - SW falls below -0.85 V on most falling edges and the high side sees 4.5 V from drain to source.
      - serious
      - Low-side release by SW in its own domain; diode conduction at most 0.1 ns per edge.
-     - Largest switch VDS printed by every converter bench (here); a row holding it to 4.0 V (to come).
+     - Largest switch VDS printed by every converter bench, with the switch_vds_rise, switch_vds_fall and switch_vds_steady rows at 4.0 V at every corner (here).
    * - R28
      - pump_control stayed unknown in every bench that starts enabled, and the enables read as low.
      - serious

@@ -27,11 +27,11 @@ MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
 # bodies of the AVIN domain, as the bench names them
 QUIET_BODIES = ("avin", "0")
 # the NMOS stage's blocks, and the first cut's PMOS stage that the converter still places
-SWITCH_BLOCKS = ("power_switches", "pmos_power_switches")
-DRIVER_BLOCKS = ("dead_time_driver", "boot_driver", "pmos_dead_time_driver")
+SWITCH_BLOCKS = ("power_switches",)
+DRIVER_BLOCKS = ("dead_time_driver", "boot_driver")
 PUMP_BLOCK = "current_pump"
 SWITCHES = {"xmhs": "hs", "xmls": "ls"}
-SWITCH_GATES = ("xdut.hg", "xdut.pg", "xdut.ng")
+SWITCH_GATES = ("xdut.hg", "xdut.ng")
 # each rail with the net that it is measured against
 RAILS = {"pvin": "pgnd", "xdut.boot": "sw"}
 GROUPS = ("hs_channel", "ls_channel", "gate_drive", "driver", "boot_supply", "pump", "decoupling")
