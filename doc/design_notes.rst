@@ -552,7 +552,9 @@ Start values at the other corners (open)
    and 1.2 V at ss_hot, ss_cold and ff_cold were started to fit start values for each corner. The
    ss_hot run gives, at the clock edge, 0.499 A in the inductor (0.279 A at tt), the integrator at
    1.127 V (1.155 V), EAO 4.8 mV above it (4.5 mV below at tt), the ramp at 1.401 V against the
-   1.603 V that the start sets, and its floor at 0.877 V. None of it is used in this delivery,
+   1.603 V that the start sets, and its floor at 0.877 V. ss_cold gives 0.383 A, 1.158 V, EAO level
+   with the integrator, the ramp at 1.484 V and the floor at 0.917 V; ff_cold 0.150 A, 1.191 V, EAO
+   8.8 mV below, the ramp at 1.984 V and the floor at 0.840 V. None of it is used in this delivery,
    because no converter run could be repeated with it before the CI run. ss_hot and ss_cold share
    their supply and every parameter the decks can see, so the start also needs a way to tell the
    temperature apart.

@@ -234,5 +234,8 @@ asks (`run_cost` in `signoff/pending`). The converter has about 487 OSDI devices
 
 The whole CI run's wall time is printed at its end by `.ci/run` (`CI wall time`). Run D, the same
 sign-off without the unit tests, took 44 minutes of wall time on the 8-core machine, with the mode
-runs alongside at low priority and, for its last 15 minutes, three fitting runs at normal priority. The clean-clone CI run of this commit is
-quoted in the closing note of the issue, because it runs after the commit.
+runs alongside at low priority and, for its last 15 minutes, three fitting runs at normal priority.
+The clean-clone CI run of commit a1dce35 on 2026-12-23 (`bash .ci/run` with an empty HOME and
+CI=true) took 2344 s (39 minutes) on the same machine with no other simulation running. It ended
+SIGNOFF OPEN with 42 of 77 items passed and gave every figure of run D unchanged (its values.csv is
+identical); load_rise at tt took 880 s of CPU there.
