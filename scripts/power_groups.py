@@ -26,7 +26,7 @@ BENCH_NETS = {"agnd": "0"}
 MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
 # bodies of the AVIN domain, as the bench names them
 QUIET_BODIES = ("avin", "0")
-# the NMOS stage's blocks, and the first cut's PMOS stage that the converter still places
+# the power stage's blocks
 SWITCH_BLOCKS = ("power_switches",)
 DRIVER_BLOCKS = ("dead_time_driver", "boot_driver")
 PUMP_BLOCK = "current_pump"
