@@ -2,7 +2,7 @@
 """Write benches/losses_save.sp and benches/losses_let.sp, the loss groups of the power stage.
 
 The switches are counted by what they dissipate: the channel current times the drain-source
-voltage. PSP reports the channel current along the direction in which it flows, never below zero,
+voltage, summed over the cells of each switch's array. PSP reports the channel current along the direction in which it flows, never below zero,
 so the drain-to-source current is that times the sign of the drain-source voltage.
 
 Everything else in the power stage is counted by what it draws from its rail, because a gate's
@@ -16,6 +16,7 @@ current of the capacitor's own series resistor times PVIN is the branch's loss.
 """
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -30,6 +31,7 @@ QUIET_BODIES = ("avin", "0")
 SWITCH_BLOCKS = ("power_switches",)
 DRIVER_BLOCKS = ("dead_time_driver", "boot_driver")
 PUMP_BLOCK = "current_pump"
+# Each switch is an array of unit cells named after it with the cell's number (XMHS1, XMHS2 ...).
 SWITCHES = {"xmhs": "hs", "xmls": "ls"}
 SWITCH_GATES = ("xdut.hg", "xdut.ng")
 # each rail with the net that it is measured against
@@ -133,16 +135,14 @@ def devices(subcircuits, bench_ports):
                     terms.append(("decoupling", f"@{device['path']}[i]", device["nets"][0], resolve("pgnd"), "branch"))
                 continue
             if block in SWITCH_BLOCKS:
-                switch = SWITCHES.get(device["name"])
+                switch = switch_of(device["name"])
                 if switch is None:
                     raise BadNetlist(f"{block}.{device['name']}: a MOS that is neither switch")
                 if "sw" not in (device["drain"], device["source"]):
                     raise BadNetlist(f"{device['path']}: a switch that does not reach SW")
                 channel = f"@{device['path']}[ids]"
                 terms.append((f"{switch}_channel", channel, device["drain"], device["source"], "dissipated"))
-                vds = f"({voltage(device['drain'])} - {voltage(device['source'])})"
-                sign = "-" if device["drain"] == "sw" else ""
-                currents[switch] = f"{sign}{channel}*(2*({vds} ge 0) - 1)"
+                currents.setdefault(switch, {}).setdefault((device["drain"], device["source"]), []).append(channel)
                 continue
             if device["bulk"] in QUIET_BODIES:
                 continue
@@ -156,7 +156,24 @@ def devices(subcircuits, bench_ports):
     for switch in SWITCHES.values():
         if switch not in currents:
             raise BadNetlist(f"no switch for {switch}")
-    return terms, currents
+    return terms, {switch: into_sw(cells) for switch, cells in currents.items()}
+
+
+def switch_of(name):
+    """The switch that a MOS of the switch block is a cell of, or None."""
+    match = re.fullmatch(r"([a-z]+)[0-9]*", name)
+    return SWITCHES.get(match.group(1)) if match else None
+
+
+def into_sw(cells):
+    """The current that the cells of one switch pass into SW, grouped by their drain and source."""
+    parts = []
+    for (drain, source), channels in cells.items():
+        vds = f"({voltage(drain)} - {voltage(source)})"
+        sign = "-" if drain == "sw" else ""
+        total = channels[0] if len(channels) == 1 else f"({' + '.join(channels)})"
+        parts.append(f"{sign}{total}*(2*({vds} ge 0) - 1)")
+    return " + ".join(parts)
 
 
 def rail_term(block, device, mos):

@@ -1,5 +1,6 @@
 """Tests of the loss groups written for the converter benches."""
 
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -29,7 +30,8 @@ def terms(let, group):
 def test_each_device_in_its_group(tmp_path):
     let, save = generate(tmp_path)
     # switches by what they dissipate, the rest by what they draw from PVIN or BOOT
-    assert terms(let, "hs_channel") == ["@n.xdut.xswitches.xmhs.nsg13_hv_nmos[ids]*abs(v(pvin) - v(sw))"]
+    assert terms(let, "hs_channel") == [f"@n.xdut.xswitches.xmhs{cell}.nsg13_hv_nmos[ids]*abs(v(pvin) - v(sw))"
+                                        for cell in (1, 2, 3)]
     assert terms(let, "ls_channel") == ["@n.xdut.xswitches.xmls.nsg13_hv_nmos[ids]*abs(v(sw) - v(pgnd))"]
     assert terms(let, "gate_drive") == ["@n.xdut.xdriver.xmup.nsg13_hv_pmos[ids]*(v(pvin) - v(pgnd))",
                                         "@n.xdut.xdriver.xmstack.nsg13_hv_pmos[ids]*(v(xdut.boot) - v(sw))"]
@@ -53,11 +55,48 @@ def test_avin_domain_left_out(tmp_path):
     assert "xmb0" not in let + save
 
 
-def test_switch_currents_into_sw_have_the_right_sign(tmp_path):
+def evaluate(expression, values):
+    """A let expression of the loss groups at one point, with each device current and node voltage given."""
+    text = re.sub(r"@([a-z0-9_.]+)\[ids\]", lambda match: repr(values[match.group(1)]), expression)
+    text = re.sub(r"v\(([a-z0-9_.]+)\)", lambda match: repr(values[match.group(1)]), text)
+    return eval(text.replace(" ge ", " >= "), {"abs": abs})
+
+
+def let_expression(let, name):
+    prefix = f"let {name} = "
+    lines = [line[len(prefix):] for line in let.splitlines() if line.startswith(prefix)]
+    assert len(lines) == 1
+    return lines[0]
+
+
+HIGH_CELLS = {f"n.xdut.xswitches.xmhs{cell}.nsg13_hv_nmos": current for cell, current in ((1, 0.1), (2, 0.2), (3, 0.4))}
+LOW = {"n.xdut.xswitches.xmls.nsg13_hv_nmos": 0.3}
+
+
+def test_switch_currents_into_sw_sum_the_cells_with_the_right_sign(tmp_path):
     let, _ = generate(tmp_path)
-    # the high side's drain is PVIN, so its channel current flows into SW; the low side's drain is SW
-    assert "let i_hs_sw = @n.xdut.xswitches.xmhs.nsg13_hv_nmos[ids]*(2*((v(pvin) - v(sw)) ge 0) - 1)" in let
-    assert "let i_ls_sw = -@n.xdut.xswitches.xmls.nsg13_hv_nmos[ids]*(2*((v(sw) - v(pgnd)) ge 0) - 1)" in let
+    high, low = let_expression(let, "i_hs_sw"), let_expression(let, "i_ls_sw")
+    # high side on, SW below PVIN: every cell carries current from PVIN into SW
+    assert evaluate(high, HIGH_CELLS | {"pvin": 3.3, "sw": 3.2}) == pytest.approx(0.7)
+    # SW above PVIN in the dead time: the cells conduct back into PVIN
+    assert evaluate(high, HIGH_CELLS | {"pvin": 3.3, "sw": 3.5}) == pytest.approx(-0.7)
+    # low side in reverse, SW below PGND: current flows from PGND into SW
+    assert evaluate(low, LOW | {"sw": -0.1, "pgnd": 0.0}) == pytest.approx(0.3)
+    assert evaluate(low, LOW | {"sw": 0.1, "pgnd": 0.0}) == pytest.approx(-0.3)
+
+
+def test_channel_loss_sums_the_cells(tmp_path):
+    let, _ = generate(tmp_path)
+    loss = let_expression(let, "p_hs_channel")
+    assert evaluate(loss, HIGH_CELLS | {"pvin": 3.3, "sw": 3.2}) == pytest.approx(0.07)
+    assert evaluate(loss, HIGH_CELLS | {"pvin": 3.3, "sw": 3.5}) == pytest.approx(0.14)
+
+
+def test_cell_without_a_number_fails(tmp_path):
+    folder = copy_case(tmp_path)
+    text = (folder / "blocks.sp").read_text().replace("XMHS2 PVIN", "XMHSB PVIN")
+    (folder / "blocks.sp").write_text(text)
+    assert generate(tmp_path, folder) is None
 
 
 def copy_case(tmp_path):

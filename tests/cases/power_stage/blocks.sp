@@ -11,7 +11,9 @@ XMBOOT BOOT n6 PVIN BOOT sg13_hv_pmos w=1u l=0.40u
 .ends dead_time_driver
 
 .subckt power_switches HG NG SW PVIN PGND
-XMHS PVIN HG SW SW sg13_hv_nmos w=100u l=0.45u
+XMHS1 PVIN HG SW SW sg13_hv_nmos w=50u l=0.45u ng=5
+XMHS2 PVIN HG SW SW sg13_hv_nmos w=50u l=0.45u ng=5
+XMHS3 PVIN HG SW SW sg13_hv_nmos w=50u l=0.45u ng=5
 XMLS SW NG PGND PGND sg13_hv_nmos w=100u l=0.45u
 XCD PVIN DC cap_cmim w=10u l=10u
 XRD DC PGND PGND rppd w=1u l=1u
