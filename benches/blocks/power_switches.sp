@@ -11,6 +11,8 @@
 
 * target currents
 * 150 mA out at 1.2 V, with the 10 nH ripple of duty 1.2 V / vdd over the 10 ns period
+* The stage's own ripple is 30 to 40 mA larger, from the body-diode intervals at its edges, so
+* its peak and valley each sit 15 to 20 mA outside these, as they do in the converter.
 .param ripple={(vdd - 1.2)*(1.2/vdd)}
 .param peak_target={0.15 + ripple/2}
 .param valley_target={0.15 - ripple/2}
@@ -47,8 +49,10 @@ RCLK clks CLK_H 100
 * PWM from the inductor current
 * The bench ends each pulse at a current threshold, as a peak-current loop would, and short
 * runs fit the threshold so that the peak and valley are centred on the 150 mA load. The ripple
-* between them then comes from the stage itself, as in the converter.
-BPWM pwms 0 V = {vdd}*0.5*(1 + tanh((i(VIL) - ith)/2m))
+* between them then comes from the stage itself, as in the converter. PWM is held low at the
+* operating point, because at ff_cold the pulse has already passed the threshold at t = 0 and a
+* reset latch there gave an operating point with the high side off and VOUT at -3.2 V.
+BPWM pwms 0 V = {vdd}*0.5*(1 + tanh((i(VIL) - ith)/2m))*(time > 1p)
 RPWM pwms PWM 100
 VEN ens 0 {vdd}
 REN ens EN 100
@@ -101,13 +105,13 @@ ISTART 0 VOUT pwl(0 {0.15 - ilstart} 1p 0)
 * fitting runs
 * Raising the threshold moves peak and valley together, so the centre's miss is taken off it. The
 * first cycles alternate about the settled valley, so only the last one is used, and the next run
-* starts from the current that this one had three periods later, in the same phase. Each fit
-* leaves about a quarter of the miss it was given, so three are run.
-repeat 3
-  tran 10p 36n 0 5p
-  meas tran fit_peak max i(VIL) from=25.2n to=35.2n
-  meas tran fit_valley min i(VIL) from=25.2n to=35.2n
-  meas tran fit_start find i(VIL) at=30n
+* starts from the current that this one had four periods later, in the same phase. Each fit
+* leaves up to a third of the miss it was given, so four are run.
+repeat 4
+  tran 10p 46n 0 5p
+  meas tran fit_peak max i(VIL) from=35.2n to=45.2n
+  meas tran fit_valley min i(VIL) from=35.2n to=45.2n
+  meas tran fit_start find i(VIL) at=40n
   let fit_miss = (fit_peak + fit_valley)/2 - 0.15
   let ith_fit = ith_now - fit_miss
   let ilstart_fit = fit_start - fit_miss
