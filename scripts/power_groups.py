@@ -2,8 +2,9 @@
 """Write benches/losses_save.sp and benches/losses_let.sp, the loss groups of the power stage.
 
 The switches are counted by what they dissipate: the channel current times the drain-source
-voltage, summed over the cells of each switch's array. PSP reports the channel current along the direction in which it flows, never below zero,
-so the drain-to-source current is that times the sign of the drain-source voltage.
+voltage, summed over the cells of each switch's array. PSP reports the channel current along the
+direction in which it flows, never below zero, so the drain-to-source current is that times the
+sign of the drain-source voltage.
 
 Everything else in the power stage is counted by what it draws from its rail, because a gate's
 charge is lost partly in the driver's channels and partly in the gate resistance of the device

@@ -92,13 +92,6 @@ def test_channel_loss_sums_the_cells(tmp_path):
     assert evaluate(loss, HIGH_CELLS | {"pvin": 3.3, "sw": 3.5}) == pytest.approx(0.14)
 
 
-def test_cell_without_a_number_fails(tmp_path):
-    folder = copy_case(tmp_path)
-    text = (folder / "blocks.sp").read_text().replace("XMHS2 PVIN", "XMHSB PVIN")
-    (folder / "blocks.sp").write_text(text)
-    assert generate(tmp_path, folder) is None
-
-
 def copy_case(tmp_path):
     folder = tmp_path / "ip"
     shutil.copytree(CASE, folder)
@@ -108,6 +101,13 @@ def copy_case(tmp_path):
 def test_missing_switch_fails(tmp_path):
     folder = copy_case(tmp_path)
     text = (folder / "blocks.sp").read_text().replace("XMLS SW NG PGND PGND", "XMLX SW NG PGND PGND")
+    (folder / "blocks.sp").write_text(text)
+    assert generate(tmp_path, folder) is None
+
+
+def test_cell_without_a_number_fails(tmp_path):
+    folder = copy_case(tmp_path)
+    text = (folder / "blocks.sp").read_text().replace("XMHS2 PVIN", "XMHSB PVIN")
     (folder / "blocks.sp").write_text(text)
     assert generate(tmp_path, folder) is None
 
