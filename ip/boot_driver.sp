@@ -11,42 +11,78 @@ XMDP DP DP BOOT BOOT sg13_hv_pmos w=3u l=0.4u
 XMMP Q DP BOOT BOOT sg13_hv_pmos w=12u l=0.4u ; six times the leg into Q
 XMSK Q BOOT SW SW sg13_hv_nmos w=1u l=0.6u ; sink, Q low while the leg is off
 
-* taper
-XMQ1P QB Q BOOT BOOT sg13_hv_pmos w=4u l=0.4u
-XMQ1N QB Q SW SW sg13_hv_nmos w=2u l=0.45u
-XMQ2P QD QB BOOT BOOT sg13_hv_pmos w=20u l=0.4u
-XMQ2N QD QB SW SW sg13_hv_nmos w=10u l=0.45u
-XMQ3P QE QD BOOT BOOT sg13_hv_pmos w=20u l=0.4u
-XMQ3N QE QD SW SW sg13_hv_nmos w=10u l=0.45u
+* release leg
+* Once the leg stops, the mirror lets go of Q slowly, and the 1 um sink alone took 0.27 ns to pull
+* Q down. While the request is off this cascoded leg empties Q into AGND, and it draws nothing once
+* Q has reached SW. Note that Q swings up to 1.3 V below SW while SW falls. The leg has its own
+* inverter because its 4 mA held HS_ON at 1.3 V through the request driver.
+XMHIP HSN HS_ON AVIN AVIN sg13_hv_pmos w=24u l=0.4u
+XMHIN HSN HS_ON AGND AGND sg13_hv_nmos w=8u l=0.45u
+XMRLC RX PVIN Q AGND sg13_hv_nmos w=32u l=0.45u ; about 8 mA at the edge
+XMRL RX HSN AGND AGND sg13_hv_nmos w=32u l=0.45u
+XMRP RX HSN AVIN AVIN sg13_hv_pmos w=16u l=0.4u ; lifts Q from AGND as the request starts
+
+* pull-down gate straight from Q
+XMPCP PDG Q BOOT BOOT sg13_hv_pmos w=80u l=0.4u ng=8 ; 400 um of pull-down at a fan-out of five
+XMPCN PDG Q SW SW sg13_hv_nmos w=16u l=0.45u ng=2
+
+* request copies
+XMPAP PA Q BOOT BOOT sg13_hv_pmos w=6u l=0.4u
+XMPAN PA Q SW SW sg13_hv_nmos w=6u l=0.45u
+XMPBP PB PA BOOT BOOT sg13_hv_pmos w=20u l=0.4u
+XMPBN PB PA SW SW sg13_hv_nmos w=20u l=0.45u
+XMQEP QE PB BOOT BOOT sg13_hv_pmos w=20u l=0.4u
+XMQEN QE PB SW SW sg13_hv_nmos w=10u l=0.45u
 
 * SW detector: a PMOS whose gate is PVIN turns on once BOOT has risen a threshold above PVIN, which is
 * with SW at about 1 V. At the 15 V/ns of a soft edge the path to HG takes as long as the rest of the
-* swing, so the high side comes on as SW reaches PVIN. A slower edge is finished hard from 1 V.
+* swing, so the high side comes on as SW reaches PVIN.
 XMDTP DET PVIN BOOT BOOT sg13_hv_pmos w=48u l=0.4u
 XMDTN DET PVIN SW SW sg13_hv_nmos w=0.5u l=1u ; weak, so the threshold stays near 1 V
 XMDTR DET QE SW SW sg13_hv_nmos w=2u l=0.45u ; empties DET while the request is off
 
-* main pull-up gate, low while the request holds and SW has risen
-XMGAP PGM QD BOOT BOOT sg13_hv_pmos w=80u l=0.4u ; turns the main pull-up off ahead of the pull-down
+* main pull-up gate
+* PGM is low only while the request holds, SW has risen and the timer has not fired, so the main
+* pull-up just finishes a soft edge. The fallback devices only lift HG to the detector's level and
+* a keeper holds it from there. At the end of a pulse longer than the timeout both wide pull-ups
+* are already off.
+XMGAP PGM PB BOOT BOOT sg13_hv_pmos w=80u l=0.4u
 XMGBP PGM DET BOOT BOOT sg13_hv_pmos w=20u l=0.4u
-XMGAN PGM QD GX SW sg13_hv_nmos w=80u l=0.45u
-XMGBN GX DET SW SW sg13_hv_nmos w=80u l=0.45u
+XMGCP PGM SLOWB BOOT BOOT sg13_hv_pmos w=20u l=0.4u
+XMGAN PGM PB GX SW sg13_hv_nmos w=80u l=0.45u
+XMGBN GX DET GY SW sg13_hv_nmos w=80u l=0.45u
+XMGCN GY SLOWB SW SW sg13_hv_nmos w=80u l=0.45u
 
-* fallback timer, FB low about 1.5 ns after Q when SW has not moved
-XMFTP SLOW QB BOOT BOOT sg13_hv_pmos w=0.5u l=2u ; slow rise sets the timeout
-XMFTN SLOW QB SW SW sg13_hv_nmos w=2u l=0.45u
-XCFT SLOW SW cap_cmim w=5u l=5u
-XMFBP FB SLOW BOOT BOOT sg13_hv_pmos w=4u l=0.4u
-XMFBN FB SLOW SW SW sg13_hv_nmos w=4u l=0.45u
+* fallback timer
+XMFTP SLOW PA BOOT BOOT sg13_hv_pmos w=4u l=0.5u ; with XCFT sets the timeout
+* SLOW falls slowly after the request, so SLOWB cannot reopen PGM before PB has fallen
+XMFTN SLOW PA SW SW sg13_hv_nmos w=1u l=0.45u
+XCFT SLOW SW cap_cmim w=3u l=3u
+XMSBP SLOWB SLOW BOOT BOOT sg13_hv_pmos w=4u l=0.4u
+XMSBN SLOWB SLOW SW SW sg13_hv_nmos w=4u l=0.45u
 
-* pull-down gate
-XMPDP PDG QD BOOT BOOT sg13_hv_pmos w=16u l=0.4u ; slower than PGM, so the pull-down follows the pull-up's turn-off
-XMPDN PDG QD SW SW sg13_hv_nmos w=20u l=0.45u
+* HG detector, low once HG is near BOOT
+XMHGP HGL HG BOOT BOOT sg13_hv_pmos w=2u l=0.4u
+XMHGN HGL HG SW SW sg13_hv_nmos w=2u l=0.6u ; weak, so the trip point sits high
+
+* FB, a NAND of the timer, Q and the detector
+XMFBP FB SLOW BOOT BOOT sg13_hv_pmos w=8u l=0.4u
+XMFQP FB Q BOOT BOOT sg13_hv_pmos w=60u l=0.4u
+XMFHP FB HGL BOOT BOOT sg13_hv_pmos w=20u l=0.4u
+XMFBN FB SLOW FX SW sg13_hv_nmos w=30u l=0.45u
+XMFQN FX Q FY SW sg13_hv_nmos w=30u l=0.45u
+XMFHN FY HGL SW SW sg13_hv_nmos w=30u l=0.45u
 
 * final stage
 XMPU HG PGM BOOT BOOT sg13_hv_pmos w=800u l=0.4u ng=80 ; HG rise about 0.15 ns into 29 to 39 pC
-XMPF HG FB BOOT BOOT sg13_hv_pmos w=100u l=0.4u ng=10 ; fallback, SW slews at about 30 V/ns
-XMPD HG PDG SW SW sg13_hv_nmos w=200u l=0.45u ng=20
+* fallback, three cells of 100 um
+XMPF1 HG FB BOOT BOOT sg13_hv_pmos w=100u l=0.4u ng=10
+XMPF2 HG FB BOOT BOOT sg13_hv_pmos w=100u l=0.4u ng=10
+XMPF3 HG FB BOOT BOOT sg13_hv_pmos w=100u l=0.4u ng=10
+XMKP HG HGL BOOT BOOT sg13_hv_pmos w=20u l=0.4u ; keeper, on only while HG is high
+* pull-down, two cells of 200 um
+XMPD1 HG PDG SW SW sg13_hv_nmos w=200u l=0.45u ng=20
+XMPD2 HG PDG SW SW sg13_hv_nmos w=200u l=0.45u ng=20
 
 * boot PMOS, on only while the low side is on
 * LS_ON pulls N to ground through a cascode while SW sits at PGND. Otherwise the always-on weak PMOS

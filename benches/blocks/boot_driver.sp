@@ -11,6 +11,7 @@
 * whose rising edge waits for the fallback.
 .param valley={vdd > 3.45 ? 0.1 : -0.23}
 .param ton=4.3n
+.param vstart=1.2
 .option method=gear reltol=1e-4
 
 * board capacitor and three bondwires on each rail, AVIN through 2 nH
@@ -28,12 +29,12 @@ RAV avx AVIN 0.1
 
 * Requests. HS_ON rises and LS_ON falls at 0.2 ns + k x 10 ns, when the low side's request starts
 * its turn-off, which reaches NG 1.4 ns later, as the driver's delay in that path gives it. After
-* HS_ON falls, NG rises 1.5 ns later, once SW has fallen, and LS_ON follows NG by 0.3 ns.
+* HS_ON falls, NG rises 0.8 ns later, once SW has fallen, and LS_ON follows NG by 0.3 ns.
 VHS hss 0 pulse(0 {vdd} 0.2n 100p 100p {ton} 10n)
 RHS hss HS_ON 100
-VLS lss 0 pulse({vdd} 0 0.2n 100p 100p {ton + 1.8n} 10n)
+VLS lss 0 pulse({vdd} 0 0.2n 100p 100p {ton + 1.1n} 10n)
 RLS lss LS_ON 100
-VNG ngs 0 pulse(0 {vdd} 1.3n 100p 100p {ton + 0.3n} 10n)
+VNG ngs 0 pulse(0 {vdd} 1.3n 100p 100p {ton - 0.4n} 10n)
 RNG ngs NGIN 10
 
 * Low-side gate. A plain inverter on PVIN gives a 0.3 ns edge into the 30 pC gate, and turns off
@@ -52,10 +53,10 @@ XPS HG NG SW BOOT PVIN PGND power_switches
 
 * Filter and load. The run starts in the low side's on-time with the inductor at the valley current
 * and 1.2 V out: ISTART and VSTART hold the operating point and step to zero in 1 ps.
-.param ripple={(vdd - 1.2)*ton/10n}
-.param iload={valley + ripple/2}
+.param ripple={(vdd - vstart)*ton/10n}
+.param iload={vstart > 0 ? valley + ripple/2 : 0}
 LF SW lx 10n
-VSTART lx ly pwl(0 {-1.2 - valley*0.314} 1p 0)
+VSTART lx ly pwl(0 {-vstart - valley*0.314} 1p 0)
 RF ly VOUT 0.314
 CO VOUT co 100n
 RESR co 0 10m
@@ -108,8 +109,8 @@ let hs_vds_max_v = max(abs(vdsmax), abs(vdsmin))
 print hg_vgs_max_v hs_vds_max_v
 
 * high side's release: from HS_ON falling to the gate 0.7 V above SW, in the fifth cycle
-meas tran hsoff_from when v(HS_ON)=1.5 fall=5
-meas tran hsoff_to when vgs_hs=0.7 fall=5
+meas tran hsoff_from when v(HS_ON)=1.5 fall=1 td=41n
+meas tran hsoff_to when vgs_hs=0.7 fall=1 td=44.7n
 let hs_release_ns = (hsoff_to - hsoff_from)/1e-9
 print hs_release_ns
 
@@ -141,5 +142,22 @@ let il_peak_ma = ilmax*1000
 let il_valley_ma = ilmin*1000
 let vout_v = vout_avg
 print ron_hs_mohm il_peak_ma il_valley_ma vout_v
+
+* start from rest: no inductor current at the request, so SW waits for the fallback
+alterparam valley=0
+alterparam vstart=0
+reset
+save v(SW) v(PGND) v(HG) v(HS_ON) i(LF)
+tran 5p 5n
+let hg_sw_rest = v(HG) - v(SW)
+meas tran rest_from when v(HS_ON)=1.5 rise=1
+meas tran rest_to when hg_sw_rest=1.5 rise=1
+meas tran rest_il find i(LF) at=rest_from
+let fallback_ns = (rest_to - rest_from)/1e-9
+let rest_valley_ma = rest_il*1000
+let dsw_rest = deriv(v(SW) - v(PGND))
+meas tran rest_slew max dsw_rest from=0.2n to=5n
+let fallback_slew_v_per_ns = rest_slew/1e9
+print fallback_ns rest_valley_ma fallback_slew_v_per_ns
 .endc
 .end

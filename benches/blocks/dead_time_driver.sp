@@ -31,12 +31,13 @@ RCLK clks CLK_H 100
 
 * PWM ends each pulse a fixed time after SW rose (1 V/ns on RAMP), so the on-time, and with it
 * the valley and peak currents, stays near 1.2 V / vdd. toff is the time from PWM to the fall
-* of SW, 2.0 ns at tt. It is about 2.6 ns at ss_hot, where the 2.0 ns setting runs near 45 %
-* duty with a valley of only -45 mA.
-.param toff=2.0
+* of SW, 0.9 ns at tt. With a shorter pulse PWM falls again while the clock is still high, and
+* the latch sets a second pulse in the same period.
+.param toff=0.9
+.param pwm_on=1
 BRAMP 0 ramp I = 1e-3*0.5*(1 + tanh((V(SW) - V(PGND) - 0.5*vdd)/0.1)) - 0.05*V(ramp)*0.5*(1 - tanh((V(SW) - V(PGND) - 0.5*vdd)/0.1))
 CRAMP ramp 0 1p
-BPWM pwms 0 V = {vdd}*0.5*(1 + tanh((V(ramp) - (12.0/{vdd} - toff))/0.05))
+BPWM pwms 0 V = {vdd*pwm_on}*0.5*(1 + tanh((V(ramp) - (12.0/{vdd} - toff))/0.05))
 .ic v(ramp)=1.2
 RPWM pwms PWM 100
 VEN ens 0 {vdd}
@@ -118,5 +119,22 @@ let il_valley_ma = il_min*1000
 let pvin_pp_mv = (pvin_max - pvin_min)*1000
 print vgs_hs_max_v vds_hs_max_v vgs_ls_max_v vds_ls_max_v boot_max_v
 print vout_v il_peak_ma il_valley_ma pvin_pp_mv
+
+* PWM held low: the blanking alone resets the latch, at the maximum duty
+alterparam pwm_on=0
+reset
+save v(SW) v(PGND) v(HG) v(BOOT) v(NG) v(HS_ON)
+tran 10p 26n
+let hg_sw_held = v(HG) - v(SW)
+let boot_sw_held = v(BOOT) - v(SW)
+let ls_held = (v(NG) - v(PGND)) gt 1.65
+meas tran held_from when v(HS_ON)=1.65 fall=2
+meas tran held_to when hg_sw_held=0.7 fall=1 td=15.2n
+meas tran held_boot min boot_sw_held from=15.2n to=25.2n
+meas tran held_ls integ ls_held from=15.2n to=25.2n
+let hs_release_ns = (held_to - held_from)/1e-9
+let boot_sw_min_held_v = held_boot
+let ls_on_held_ns = held_ls/1e-9
+print hs_release_ns boot_sw_min_held_v ls_on_held_ns
 .endc
 .end
