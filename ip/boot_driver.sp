@@ -54,7 +54,7 @@ XMGBN GX DET GY SW sg13_hv_nmos w=80u l=0.45u
 XMGCN GY SLOWB SW SW sg13_hv_nmos w=80u l=0.45u
 
 * fallback timer
-XMFTP SLOW PA BOOT BOOT sg13_hv_pmos w=4u l=0.5u ; with XCFT sets the timeout
+XMFTP SLOW PA BOOT BOOT sg13_hv_pmos w=3u l=0.5u ; with XCFT sets the timeout
 * SLOW falls slowly after the request, so SLOWB cannot reopen PGM before PB has fallen
 XMFTN SLOW PA SW SW sg13_hv_nmos w=1u l=0.45u
 XCFT SLOW SW cap_cmim w=3u l=3u

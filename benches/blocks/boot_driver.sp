@@ -28,13 +28,15 @@ LAV board avx 2n
 RAV avx AVIN 0.1
 
 * Requests. HS_ON rises and LS_ON falls at 0.2 ns + k x 10 ns, when the low side's request starts
-* its turn-off, which reaches NG 1.4 ns later, as the driver's delay in that path gives it. After
-* HS_ON falls, NG rises 0.8 ns later, once SW has fallen, and LS_ON follows NG by 0.3 ns.
+* its turn-off. NG falls 1.1 ns later at 3.3 V, 1.45 ns at 3.0 V and 0.77 ns at 3.6 V, as the
+* driver's delay in that path gives it at tt, ss_hot and ff_cold. After HS_ON falls, NG rises 0.8 ns
+* later, once SW has fallen, and LS_ON follows NG by 0.3 ns.
+.param ngstart={vdd < 3.15 ? 1.3n : (vdd > 3.45 ? 0.62n : 0.95n)}
 VHS hss 0 pulse(0 {vdd} 0.2n 100p 100p {ton} 10n)
 RHS hss HS_ON 100
 VLS lss 0 pulse({vdd} 0 0.2n 100p 100p {ton + 1.1n} 10n)
 RLS lss LS_ON 100
-VNG ngs 0 pulse(0 {vdd} 1.3n 100p 100p {ton - 0.4n} 10n)
+VNG ngs 0 pulse(0 {vdd} {ngstart} 100p 100p {ton + 0.9n - ngstart} 10n)
 RNG ngs NGIN 10
 
 * Low-side gate. A plain inverter on PVIN gives a 0.3 ns edge into the 30 pC gate, and turns off
@@ -147,7 +149,7 @@ print ron_hs_mohm il_peak_ma il_valley_ma vout_v
 alterparam valley=0
 alterparam vstart=0
 reset
-save v(SW) v(PGND) v(HG) v(HS_ON) i(LF)
+save v(SW) v(PGND) v(HG) v(HS_ON) v(NG) i(LF)
 tran 5p 5n
 let hg_sw_rest = v(HG) - v(SW)
 meas tran rest_from when v(HS_ON)=1.5 rise=1
@@ -159,5 +161,11 @@ let dsw_rest = deriv(v(SW) - v(PGND))
 meas tran rest_slew max dsw_rest from=0.2n to=5n
 let fallback_slew_v_per_ns = rest_slew/1e9
 print fallback_ns rest_valley_ma fallback_slew_v_per_ns
+
+* the low side must be off before the high side reaches its threshold
+meas tran rest_on when hg_sw_rest=0.9 rise=1
+meas tran rest_ng find v(NG) at=rest_on
+let rest_ng_at_hs_on_v = rest_ng - 0
+print rest_ng_at_hs_on_v
 .endc
 .end
