@@ -54,7 +54,7 @@ XMGBN GX DET GY SW sg13_hv_nmos w=80u l=0.45u
 XMGCN GY SLOWB SW SW sg13_hv_nmos w=80u l=0.45u
 
 * fallback timer
-XMFTP SLOW PA BOOT BOOT sg13_hv_pmos w=3u l=0.5u ; with XCFT sets the timeout
+XMFTP SLOW PA BOOT BOOT sg13_hv_pmos w=5u l=0.5u ; with XCFT sets the timeout
 * SLOW falls slowly after the request, so SLOWB cannot reopen PGM before PB has fallen
 XMFTN SLOW PA SW SW sg13_hv_nmos w=1u l=0.45u
 XCFT SLOW SW cap_cmim w=3u l=3u
@@ -75,10 +75,9 @@ XMFHN FY HGL SW SW sg13_hv_nmos w=30u l=0.45u
 
 * final stage
 XMPU HG PGM BOOT BOOT sg13_hv_pmos w=800u l=0.4u ng=80 ; HG rise about 0.15 ns into 29 to 39 pC
-* fallback, three cells of 100 um
+* fallback, two cells of 100 um, so SW slews at no more than about 30 V/ns from rest
 XMPF1 HG FB BOOT BOOT sg13_hv_pmos w=100u l=0.4u ng=10
 XMPF2 HG FB BOOT BOOT sg13_hv_pmos w=100u l=0.4u ng=10
-XMPF3 HG FB BOOT BOOT sg13_hv_pmos w=100u l=0.4u ng=10
 XMKP HG HGL BOOT BOOT sg13_hv_pmos w=20u l=0.4u ; keeper, on only while HG is high
 * pull-down, two cells of 200 um
 XMPD1 HG PDG SW SW sg13_hv_nmos w=200u l=0.45u ng=20
