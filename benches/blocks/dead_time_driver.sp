@@ -31,9 +31,9 @@ RCLK clks CLK_H 100
 
 * PWM ends each pulse a fixed time after SW rose (1 V/ns on RAMP), so the on-time, and with it
 * the valley and peak currents, stays near 1.2 V / vdd. toff is the time from PWM to the fall
-* of SW, 0.9 ns at tt. With a shorter pulse PWM falls again while the clock is still high, and
-* the latch sets a second pulse in the same period.
-.param toff=0.9
+* of SW, 0.9 ns at tt. RAMP is cleared as SW falls, and a PWM that fell while the clock was still
+* high let the latch set a second pulse in the same period, so at 3.6 V the pulse ends later.
+.param toff={vdd > 3.45 ? 0.3 : 0.9}
 .param pwm_on=1
 BRAMP 0 ramp I = 1e-3*0.5*(1 + tanh((V(SW) - V(PGND) - 0.5*vdd)/0.1)) - 0.05*V(ramp)*0.5*(1 - tanh((V(SW) - V(PGND) - 0.5*vdd)/0.1))
 CRAMP ramp 0 1p
