@@ -165,7 +165,7 @@ print fallback_ns rest_valley_ma fallback_slew_v_per_ns
 * the low side must be off before the high side reaches its threshold
 meas tran rest_on when hg_sw_rest=0.9 rise=1
 meas tran rest_ng find v(NG) at=rest_on
-let rest_ng_at_hs_on_v = rest_ng - 0
+let rest_ng_at_hs_on_v = rest_ng
 print rest_ng_at_hs_on_v
 .endc
 .end
