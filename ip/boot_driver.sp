@@ -66,6 +66,14 @@ XMBP BOOT BG PVIN BOOT sg13_hv_pmos w=600u l=0.4u ng=60 ; refills the gate charg
 * boot capacitor, 150 pF: 29 to 39 pC of gate charge takes 0.2 to 0.26 V
 XCB BOOT SW cap_cmim w=316u l=316u
 
+* boot rail keeper
+* While the converter is disabled nothing else gives the boot rail a DC path. We tie it to PVIN
+* through a small PMOS gated by HG, which sits at SW whenever the high side is off and at BOOT while
+* it is on. 1 Mohm of rhigh does the same job for a few uW, but the operating point then fails, and it
+* converges only with the tie below about 10 kohm, which would cost 0.3 mA for the whole on-time.
+* The PMOS conducts back into PVIN only while SW is above PVIN with HG still low, at each edge.
+XMBK BOOT HG PVIN BOOT sg13_hv_pmos w=2u l=0.5u
+
 * wire loads
 XCWHG HG SW cparasitic c=100f
 XCWBG BG SW cparasitic c=30f
