@@ -71,7 +71,8 @@ XCB BOOT SW cap_cmim w=316u l=316u
 * through a small PMOS gated by HG, which sits at SW whenever the high side is off and at BOOT while
 * it is on. 1 Mohm of rhigh does the same job for a few uW, but the operating point then fails, and it
 * converges only with the tie below about 10 kohm, which would cost 0.3 mA for the whole on-time.
-* The PMOS conducts back into PVIN only while SW is above PVIN with HG still low, at each edge.
+* The PMOS conducts back into PVIN only while SW is above PVIN with HG still low, at each edge,
+* about 0.2 pC a cycle at tt.
 XMBK BOOT HG PVIN BOOT sg13_hv_pmos w=2u l=0.5u
 
 * wire loads
