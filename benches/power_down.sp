@@ -5,10 +5,15 @@ peak-window power-down current from PVIN, AVIN and VDDL, with CLK stopped and wi
 .param vdd=3.3 vddl=1.2 vsel=1 inject=0 en_start=0 en_at=1 clock_delay=10n
 .param il_start=0 clock_on=1
 .include board.sp
+.include stage_rest.sp
 Iload VOUT 0 0
 * Gear, unlike the converter benches: with the trapezoidal rule this bench reads 0.47 uA instead of
 * 0.022 uA at tt and 27 C, most likely because it leaves the decoupling capacitors' currents ringing.
 .option method=gear reltol=1e-4
+* The disabled driver has stack nodes held only by leakage. At the ss corners the operating point
+* converges only with every node given 10 Gohm to ground and the junctions 1e-10 S, which add
+* at most a few hundred nA to the supplies, on the safe side of the limit.
+.option rshunt=1e10 gmin=1e-10
 .tran 50p 300n
 .control
 * CLK stopped low
