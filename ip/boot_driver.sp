@@ -23,8 +23,8 @@ XMRL RX HSN AGND AGND sg13_hv_nmos w=32u l=0.45u
 XMRP RX HSN AVIN AVIN sg13_hv_pmos w=16u l=0.4u ; lifts Q from AGND as the request starts
 
 * pull-down gate straight from Q
-XMPCP PDG Q BOOT BOOT sg13_hv_pmos w=80u l=0.4u ng=8 ; 400 um of pull-down at a fan-out of five
-XMPCN PDG Q SW SW sg13_hv_nmos w=16u l=0.45u ng=2
+XMPCP PDG Q BOOT BOOT sg13_hv_pmos w=100u l=0.4u ng=10 ; 500 um of pull-down at a fan-out of five
+XMPCN PDG Q SW SW sg13_hv_nmos w=24u l=0.45u ng=2 ; lets go of the pull-down before a soft edge
 
 * request copies
 XMPAP PA Q BOOT BOOT sg13_hv_pmos w=6u l=0.4u
@@ -79,9 +79,9 @@ XMPU HG PGM BOOT BOOT sg13_hv_pmos w=800u l=0.4u ng=80 ; HG rise about 0.15 ns i
 XMPF1 HG FB BOOT BOOT sg13_hv_pmos w=100u l=0.4u ng=10
 XMPF2 HG FB BOOT BOOT sg13_hv_pmos w=100u l=0.4u ng=10
 XMKP HG HGL BOOT BOOT sg13_hv_pmos w=20u l=0.4u ; keeper, on only while HG is high
-* pull-down, two cells of 200 um
-XMPD1 HG PDG SW SW sg13_hv_nmos w=200u l=0.45u ng=20
-XMPD2 HG PDG SW SW sg13_hv_nmos w=200u l=0.45u ng=20
+* pull-down, two cells of 250 um
+XMPD1 HG PDG SW SW sg13_hv_nmos w=250u l=0.45u ng=25
+XMPD2 HG PDG SW SW sg13_hv_nmos w=250u l=0.45u ng=25
 
 * boot PMOS, on only while the low side is on
 * LS_ON pulls N to ground through a cascode while SW sits at PGND. Otherwise the always-on weak PMOS
