@@ -33,7 +33,7 @@
 .nodeset v(xdut.xcontroller.xup_clk.inbuf)=6.76123e-08
 .nodeset v(xdut.xcontroller.xup_clk.qb)=3.2998
 .nodeset v(xdut.xcontroller.xup_clk.q)=1.88653e-10
-.nodeset v(xdut.clk_h)=7.72308e-10
+.nodeset v(xdut.clk_h)=7.72309e-10
 .nodeset v(xdut.xcontroller.xup_en.inb)=9.15523e-08
 .nodeset v(xdut.xcontroller.xup_en.inbuf)=1.2
 .nodeset v(xdut.xcontroller.xup_en.qb)=1.88651e-10
@@ -49,14 +49,14 @@
 .nodeset v(xdut.xcontroller.xup_src.inbuf)=6.76123e-08
 .nodeset v(xdut.xcontroller.xup_src.qb)=3.2998
 .nodeset v(xdut.xcontroller.xup_src.q)=1.88653e-10
-.nodeset v(xdut.src_en_h)=7.72308e-10
+.nodeset v(xdut.src_en_h)=7.72309e-10
 .nodeset v(xdut.xcontroller.xup_snk.inb)=1.2
 .nodeset v(xdut.xcontroller.snk_en)=7.58998e-08
 .nodeset v(xdut.xcontroller.xup_snk.inbuf)=6.76123e-08
 .nodeset v(xdut.xcontroller.xup_snk.qb)=3.2998
 .nodeset v(xdut.xcontroller.xup_snk.q)=1.88653e-10
-.nodeset v(xdut.snk_en_h)=7.72308e-10
-.nodeset v(xdut.xcontroller.xbias.enb)=9.70007e-10
+.nodeset v(xdut.snk_en_h)=7.72309e-10
+.nodeset v(xdut.xcontroller.xbias.enb)=9.70008e-10
 .nodeset v(xdut.xcontroller.xbias.pb)=2.05139
 .nodeset v(xdut.xcontroller.xbias.nb)=0.923662
 .nodeset v(xdut.xcontroller.xbias.su)=0.0551342
@@ -72,21 +72,21 @@
 .nodeset v(xdut.xcontroller.xbias.g1)=3.2998
 .nodeset v(xdut.xcontroller.xbias.g2)=3.2998
 .nodeset v(xdut.xcontroller.xbias.okb)=3.2998
-.nodeset v(xdut.xcontroller.xbias.okn)=9.69993e-10
+.nodeset v(xdut.xcontroller.xbias.okn)=9.69994e-10
 .nodeset v(xdut.xcontroller.xbias.t)=3.29971
 .nodeset v(xdut.xcontroller.xbias.xct.1)=3.29971
-.nodeset v(xdut.xcontroller.xbias.ti)=9.70368e-10
+.nodeset v(xdut.xcontroller.xbias.ti)=9.70369e-10
 .nodeset v(xdut.bias_ok)=3.29981
-.nodeset v(xdut.xcontroller.xclock_monitor.ckd)=3.2998
+.nodeset v(xdut.xcontroller.xclock_monitor.ckd)=3.29981
 .nodeset v(xdut.xcontroller.xclock_monitor.timer)=6.6288e-16
-.nodeset v(xdut.xcontroller.xclock_monitor.rs)=2.68149e-24
+.nodeset v(xdut.xcontroller.xclock_monitor.rs)=4.46917e-24
 .nodeset v(xdut.xcontroller.xclock_monitor.xrt.dt)=0
 .nodeset v(xdut.xcontroller.xclock_monitor.xct.1)=6.6288e-16
 .nodeset v(xdut.clk_ok)=3.29979
 .nodeset v(xdut.xcontroller.xclock_monitor.rdyn)=1.91564e-09
-.nodeset v(xdut.xcontroller.xclock_monitor.ra)=9.57819e-10
+.nodeset v(xdut.xcontroller.xclock_monitor.ra)=9.57821e-10
 .nodeset v(xdut.ready)=3.2998
-.nodeset v(xdut.xcontroller.xdown_clock_ok.inb)=9.7002e-10
+.nodeset v(xdut.xcontroller.xdown_clock_ok.inb)=9.70022e-10
 .nodeset v(xdut.xcontroller.xdown_clock_ok.qb)=2.84882e-08
 .nodeset v(xdut.xcontroller.xdown_clock_ok.q)=1.2
 .nodeset v(xdut.xcontroller.xdown_clock_ok.qi)=1.27829e-07
@@ -114,13 +114,13 @@
 .nodeset v(xdut.xcontroller.xwindow.xladder.xr60.dt)=0
 .nodeset v(xdut.xcontroller.xwindow.xladder.bot)=0.000569171
 .nodeset v(xdut.xcontroller.xwindow.xladder.xrb.dt)=0
-.nodeset v(xdut.xcontroller.xwindow.xladder.vselb)=9.69956e-10
+.nodeset v(xdut.xcontroller.xwindow.xladder.vselb)=9.69958e-10
 .nodeset v(xdut.xcontroller.xwindow.vhi)=0.608154
 .nodeset v(xdut.xcontroller.vset)=0.599818
 .nodeset v(xdut.xcontroller.xwindow.vlo)=0.591484
 .nodeset v(xdut.xcontroller.xwindow.xladder.xchi.1)=0.608154
 .nodeset v(xdut.xcontroller.xwindow.xladder.xclo.1)=0.591484
-.nodeset v(xdut.xcontroller.xwindow.xabove.enb)=5.56487e-10
+.nodeset v(xdut.xcontroller.xwindow.xabove.enb)=5.56488e-10
 .nodeset v(xdut.xcontroller.xwindow.xabove.out1)=0.141249
 .nodeset v(xdut.xcontroller.xwindow.xabove.tail1)=1.8493
 .nodeset v(xdut.xcontroller.xwindow.xabove.tail3)=2.98437
@@ -141,8 +141,8 @@
 .nodeset v(xdut.xcontroller.xwindow.xabove.xcf2.1)=1.97019
 .nodeset v(xdut.xcontroller.xwindow.xabove.d1)=1.9558
 .nodeset v(xdut.xcontroller.xwindow.xabove.o2)=3.2998
-.nodeset v(xdut.xcontroller.above_h)=8.16913e-10
-.nodeset v(xdut.xcontroller.xwindow.xbelow.enb)=5.56487e-10
+.nodeset v(xdut.xcontroller.above_h)=8.16914e-10
+.nodeset v(xdut.xcontroller.xwindow.xbelow.enb)=5.56488e-10
 .nodeset v(xdut.xcontroller.xwindow.xbelow.out1)=0.132674
 .nodeset v(xdut.xcontroller.xwindow.xbelow.tail1)=1.84303
 .nodeset v(xdut.xcontroller.xwindow.xbelow.tail3)=2.98285
@@ -163,13 +163,13 @@
 .nodeset v(xdut.xcontroller.xwindow.xbelow.xcf2.1)=1.97679
 .nodeset v(xdut.xcontroller.xwindow.xbelow.d1)=1.96557
 .nodeset v(xdut.xcontroller.xwindow.xbelow.o2)=3.2998
-.nodeset v(xdut.xcontroller.below_h)=8.16911e-10
-.nodeset v(xdut.xcontroller.xdown_above.inb)=3.2998
+.nodeset v(xdut.xcontroller.below_h)=8.16912e-10
+.nodeset v(xdut.xcontroller.xdown_above.inb)=3.29981
 .nodeset v(xdut.xcontroller.xdown_above.qb)=1.2
 .nodeset v(xdut.xcontroller.xdown_above.q)=4.03095e-08
 .nodeset v(xdut.xcontroller.xdown_above.qi)=1.2
 .nodeset v(xdut.xcontroller.above)=7.71161e-08
-.nodeset v(xdut.xcontroller.xdown_below.inb)=3.2998
+.nodeset v(xdut.xcontroller.xdown_below.inb)=3.29981
 .nodeset v(xdut.xcontroller.xdown_below.qb)=1.2
 .nodeset v(xdut.xcontroller.xdown_below.q)=4.03095e-08
 .nodeset v(xdut.xcontroller.xdown_below.qi)=1.2
@@ -191,32 +191,32 @@
 .nodeset v(xdut.xcontroller.xlogic.xbuf_src.net1)=1.2
 .nodeset v(xdut.xcontroller.xlogic.xbuf_snk.net1)=1.2
 .nodeset v(xdut.xcontroller.xsoft_start.run_b)=1.91565e-09
-.nodeset v(xdut.xcontroller.xsoft_start.mid)=9.57825e-10
+.nodeset v(xdut.xcontroller.xsoft_start.mid)=9.57827e-10
 .nodeset v(xdut.xcontroller.xsoft_start.run)=3.29981
 .nodeset v(xdut.xcontroller.xsoft_start.ramp)=0.599805
 .nodeset v(xdut.xcontroller.xsoft_start.xrss.dt)=0
 .nodeset v(xdut.xcontroller.vref)=0.599805
 .nodeset v(xdut.xcontroller.xsoft_start.xcss.1)=0.599805
-.nodeset v(xdut.xcontroller.xerror_amp.enb)=4.78906e-10
+.nodeset v(xdut.xcontroller.xerror_amp.enb)=4.78907e-10
 .nodeset v(xdut.xcontroller.xerror_amp.vbpc)=1.69184
 .nodeset v(xdut.xcontroller.xerror_amp.vbn)=0.983623
 .nodeset v(xdut.xcontroller.xerror_amp.vbnc)=1.29611
 .nodeset v(xdut.xcontroller.xerror_amp.tail)=1.3731
-.nodeset v(xdut.xcontroller.xerror_amp.fold1)=0.436506
-.nodeset v(xdut.xcontroller.xerror_amp.fold2)=0.418119
+.nodeset v(xdut.xcontroller.xerror_amp.fold1)=0.436512
+.nodeset v(xdut.xcontroller.xerror_amp.fold2)=0.419349
 .nodeset v(xdut.xcontroller.fb)=0.599992
-.nodeset v(xdut.xcontroller.xerror_amp.mir)=2.22951
-.nodeset v(xdut.xcontroller.xerror_amp.src1)=2.81969
-.nodeset v(xdut.xcontroller.xerror_amp.src2)=2.81362
+.nodeset v(xdut.xcontroller.xerror_amp.mir)=2.22953
+.nodeset v(xdut.xcontroller.xerror_amp.src1)=2.81968
+.nodeset v(xdut.xcontroller.xerror_amp.src2)=2.81391
 .nodeset v(xdut.xcontroller.xcompensator.xr1.dt)=0
 .nodeset v(xdut.xcontroller.xcompensator.xrb.dt)=0
 .nodeset v(xdut.xcontroller.xcompensator.r3)=1.19999
 .nodeset v(xdut.xcontroller.xcompensator.xr3.dt)=0
 .nodeset v(xdut.xcontroller.xcompensator.xc3.1)=1.19999
 .nodeset v(xdut.xcontroller.xcompensator.xr2.dt)=0
-.nodeset v(xdut.xcontroller.xcompensator.xc1.1)=1.15554
-.nodeset v(xdut.xcontroller.xcompensator.xc2.1)=1.15054
-.nodeset v(xdut.xcontroller.xramp.enb)=4.7892e-10
+.nodeset v(xdut.xcontroller.xcompensator.xc1.1)=1.22465
+.nodeset v(xdut.xcontroller.xcompensator.xc2.1)=1.21965
+.nodeset v(xdut.xcontroller.xramp.enb)=4.78921e-10
 .nodeset v(xdut.xcontroller.xramp.pref)=2.27571
 .nodeset v(xdut.xcontroller.xramp.nb)=0.895015
 .nodeset v(xdut.xcontroller.xramp.gate)=2.77787
@@ -230,24 +230,24 @@
 .nodeset v(xdut.xcontroller.xramp.xrv.dt)=0
 .nodeset v(xdut.xcontroller.xramp.xcr.1)=1.6606
 .nodeset v(xdut.xcontroller.xramp.xcf.1)=0.862
-.nodeset v(xdut.xcontroller.xramp.pulse)=7.28222e-10
+.nodeset v(xdut.xcontroller.xramp.pulse)=7.28223e-10
 .nodeset v(xdut.xcontroller.xramp.d1)=3.2998
 .nodeset v(xdut.xcontroller.xramp.g1)=1.94398e-10
 .nodeset v(xdut.xcontroller.xramp.d2)=3.29977
 .nodeset v(xdut.xcontroller.xramp.xrd.dt)=0
 .nodeset v(xdut.xcontroller.xramp.xcd.1)=3.29977
-.nodeset v(xdut.xcontroller.xramp.d3)=5.72991e-10
+.nodeset v(xdut.xcontroller.xramp.d3)=5.72992e-10
 .nodeset v(xdut.xcontroller.xramp.d4)=3.29981
 .nodeset v(xdut.xcontroller.xramp.pulse_b)=3.29981
 .nodeset v(xdut.xcontroller.xramp.na1)=3.75902e-10
 .nodeset v(xdut.xcontroller.xramp.na2)=1.87951e-10
-.nodeset v(xdut.xcontroller.xpwm.enb)=4.7892e-10
-.nodeset v(xdut.xcontroller.xpwm.a)=0.00994768
-.nodeset v(xdut.xcontroller.xpwm.b)=1.09103
+.nodeset v(xdut.xcontroller.xpwm.enb)=4.78921e-10
+.nodeset v(xdut.xcontroller.xpwm.a)=0.0226271
+.nodeset v(xdut.xcontroller.xpwm.b)=1.08277
 .nodeset v(xdut.xcontroller.xpwm.single)=3.29981
-.nodeset v(xdut.xcontroller.xpwm.tail)=2.29686
-.nodeset v(xdut.xcontroller.xpwm.pm)=2.02659
-.nodeset v(xdut.xcontroller.xpwm.sb)=8.11418e-10
+.nodeset v(xdut.xcontroller.xpwm.tail)=2.35562
+.nodeset v(xdut.xcontroller.xpwm.pm)=2.03701
+.nodeset v(xdut.xcontroller.xpwm.sb)=8.11419e-10
 .nodeset v(xdut.pwm)=3.29981
 .nodeset v(xdut.xcontroller.xfeedforward.fs)=6.27578e-09
 .nodeset v(xdut.xcontroller.xfeedforward.xrs.dt)=0
@@ -255,19 +255,19 @@
 .nodeset v(xdut.xcontroller.xfeedforward.xrk.dt)=0
 .nodeset v(xdut.xdriver.ckds)=3.2998
 .nodeset v(xdut.xdriver.xcdl.1)=3.2998
-.nodeset v(xdut.xdriver.ckd)=9.09543e-10
+.nodeset v(xdut.xdriver.ckd)=9.09545e-10
 .nodeset v(xdut.xdriver.enn)=0
 .nodeset v(xdut.xdriver.enx)=6.99857e-21
 .nodeset v(xdut.xdriver.q)=0
 .nodeset v(xdut.xdriver.lx)=3.3
 .nodeset v(xdut.xdriver.qx)=1.43812e-18
-.nodeset v(xdut.xdriver.qp1)=0.0225002
+.nodeset v(xdut.xdriver.qp1)=0.0225003
 .nodeset v(xdut.xdriver.qp2)=0.0103484
 .nodeset v(xdut.xdriver.qp3)=0.0103919
 .nodeset v(xdut.xdriver.lxp)=3.2999
 .nodeset v(xdut.xdriver.qn)=3.3
 .nodeset v(xdut.hs_on)=0
-.nodeset v(xdut.xdriver.fsx)=0.00890861
+.nodeset v(xdut.xdriver.fsx)=0.00890862
 .nodeset v(xdut.xdriver.swl)=3.3
 .nodeset v(xdut.xdriver.flagn)=0
 .nodeset v(xdut.xdriver.lsn)=0
@@ -276,7 +276,7 @@
 .nodeset v(xdut.xdriver.tln)=0
 .nodeset v(xdut.xdriver.lsonn)=0
 .nodeset v(xdut.xdriver.lox1)=4.52694e-19
-.nodeset v(xdut.xdriver.lox2)=3.73168e-20
+.nodeset v(xdut.xdriver.lox2)=3.73167e-20
 .nodeset v(xdut.ls_on)=3.3
 .nodeset v(sw)=-0.05
 .nodeset v(xdut.xdriver.to)=3.3
@@ -286,18 +286,25 @@
 .nodeset v(xdut.xboot.dp)=3.3
 .nodeset v(xdut.boot)=3.3
 .nodeset v(xdut.xboot.q)=-0.05
-.nodeset v(xdut.xboot.qb)=3.3
-.nodeset v(xdut.xboot.qd)=-0.05
+.nodeset v(xdut.xboot.hsn)=3.3
+.nodeset v(xdut.xboot.rx)=0
+.nodeset v(xdut.xboot.pdg)=3.3
+.nodeset v(xdut.xboot.pa)=3.3
+.nodeset v(xdut.xboot.pb)=-0.05
 .nodeset v(xdut.xboot.qe)=3.3
 .nodeset v(xdut.xboot.det)=-0.05
 .nodeset v(xdut.xboot.pgm)=3.3
+.nodeset v(xdut.xboot.slowb)=3.3
 .nodeset v(xdut.xboot.gx)=4.2816e-05
+.nodeset v(xdut.xboot.gy)=-0.05
 .nodeset v(xdut.xboot.slow)=-0.05
 .nodeset v(xdut.xboot.xcft.1)=-0.05
-.nodeset v(xdut.xboot.fb)=3.3
-.nodeset v(xdut.xboot.pdg)=3.3
+.nodeset v(xdut.xboot.hgl)=3.3
 .nodeset v(xdut.hg)=-0.05
-.nodeset v(xdut.xboot.lleg)=-2.86608e-14
+.nodeset v(xdut.xboot.fb)=3.3
+.nodeset v(xdut.xboot.fx)=8.60489e-05
+.nodeset v(xdut.xboot.fy)=-0.05
+.nodeset v(xdut.xboot.lleg)=2.60248e-19
 .nodeset v(xdut.xboot.n)=0
 .nodeset v(xdut.xboot.nb)=3.3
 .nodeset v(xdut.xboot.bg)=-0.05
@@ -330,8 +337,8 @@
 .nodeset v(xdut.xvddl_decap.xc.1)=1.2
 .nodeset v(xdut.xvddl_decap.mid)=0
 .nodeset v(xdut.xvddl_decap.xr.dt)=0
-.nodeset v(lout_in)=1.28797
-.nodeset v(out_wire)=1.28797
+.nodeset v(lout_in)=1.27034
+.nodeset v(out_wire)=1.27034
 .nodeset v(pump_wire)=1.19999
 .nodeset v(load_return)=0
 .nodeset v(vsense)=1.19999

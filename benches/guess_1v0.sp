@@ -33,7 +33,7 @@
 .nodeset v(xdut.xcontroller.xup_clk.inbuf)=6.76123e-08
 .nodeset v(xdut.xcontroller.xup_clk.qb)=3.2998
 .nodeset v(xdut.xcontroller.xup_clk.q)=1.88653e-10
-.nodeset v(xdut.clk_h)=7.72307e-10
+.nodeset v(xdut.clk_h)=7.72308e-10
 .nodeset v(xdut.xcontroller.xup_en.inb)=9.15523e-08
 .nodeset v(xdut.xcontroller.xup_en.inbuf)=1.2
 .nodeset v(xdut.xcontroller.xup_en.qb)=1.88651e-10
@@ -56,7 +56,7 @@
 .nodeset v(xdut.xcontroller.xup_snk.qb)=3.2998
 .nodeset v(xdut.xcontroller.xup_snk.q)=1.88653e-10
 .nodeset v(xdut.snk_en_h)=7.72308e-10
-.nodeset v(xdut.xcontroller.xbias.enb)=9.70006e-10
+.nodeset v(xdut.xcontroller.xbias.enb)=9.70007e-10
 .nodeset v(xdut.xcontroller.xbias.pb)=2.05139
 .nodeset v(xdut.xcontroller.xbias.nb)=0.923662
 .nodeset v(xdut.xcontroller.xbias.su)=0.0551342
@@ -72,21 +72,21 @@
 .nodeset v(xdut.xcontroller.xbias.g1)=3.2998
 .nodeset v(xdut.xcontroller.xbias.g2)=3.2998
 .nodeset v(xdut.xcontroller.xbias.okb)=3.2998
-.nodeset v(xdut.xcontroller.xbias.okn)=9.69992e-10
+.nodeset v(xdut.xcontroller.xbias.okn)=9.69993e-10
 .nodeset v(xdut.xcontroller.xbias.t)=3.29971
 .nodeset v(xdut.xcontroller.xbias.xct.1)=3.29971
-.nodeset v(xdut.xcontroller.xbias.ti)=9.70367e-10
+.nodeset v(xdut.xcontroller.xbias.ti)=9.70368e-10
 .nodeset v(xdut.bias_ok)=3.29981
-.nodeset v(xdut.xcontroller.xclock_monitor.ckd)=3.2998
+.nodeset v(xdut.xcontroller.xclock_monitor.ckd)=3.29981
 .nodeset v(xdut.xcontroller.xclock_monitor.timer)=6.6288e-16
-.nodeset v(xdut.xcontroller.xclock_monitor.rs)=-2.56597e-19
+.nodeset v(xdut.xcontroller.xclock_monitor.rs)=-2.56594e-19
 .nodeset v(xdut.xcontroller.xclock_monitor.xrt.dt)=0
 .nodeset v(xdut.xcontroller.xclock_monitor.xct.1)=6.6288e-16
 .nodeset v(xdut.clk_ok)=3.29979
 .nodeset v(xdut.xcontroller.xclock_monitor.rdyn)=1.91564e-09
-.nodeset v(xdut.xcontroller.xclock_monitor.ra)=9.57819e-10
+.nodeset v(xdut.xcontroller.xclock_monitor.ra)=9.5782e-10
 .nodeset v(xdut.ready)=3.2998
-.nodeset v(xdut.xcontroller.xdown_clock_ok.inb)=9.7002e-10
+.nodeset v(xdut.xcontroller.xdown_clock_ok.inb)=9.70021e-10
 .nodeset v(xdut.xcontroller.xdown_clock_ok.qb)=2.84882e-08
 .nodeset v(xdut.xcontroller.xdown_clock_ok.q)=1.2
 .nodeset v(xdut.xcontroller.xdown_clock_ok.qi)=1.27829e-07
@@ -141,7 +141,7 @@
 .nodeset v(xdut.xcontroller.xwindow.xabove.xcf2.1)=1.96661
 .nodeset v(xdut.xcontroller.xwindow.xabove.d1)=1.95115
 .nodeset v(xdut.xcontroller.xwindow.xabove.o2)=3.2998
-.nodeset v(xdut.xcontroller.above_h)=8.16914e-10
+.nodeset v(xdut.xcontroller.above_h)=8.16915e-10
 .nodeset v(xdut.xcontroller.xwindow.xbelow.enb)=5.56487e-10
 .nodeset v(xdut.xcontroller.xwindow.xbelow.out1)=0.136497
 .nodeset v(xdut.xcontroller.xwindow.xbelow.tail1)=1.76776
@@ -163,13 +163,13 @@
 .nodeset v(xdut.xcontroller.xwindow.xbelow.xcf2.1)=1.97338
 .nodeset v(xdut.xcontroller.xwindow.xbelow.d1)=1.96128
 .nodeset v(xdut.xcontroller.xwindow.xbelow.o2)=3.2998
-.nodeset v(xdut.xcontroller.below_h)=8.16912e-10
-.nodeset v(xdut.xcontroller.xdown_above.inb)=3.2998
+.nodeset v(xdut.xcontroller.below_h)=8.16913e-10
+.nodeset v(xdut.xcontroller.xdown_above.inb)=3.29981
 .nodeset v(xdut.xcontroller.xdown_above.qb)=1.2
 .nodeset v(xdut.xcontroller.xdown_above.q)=4.03095e-08
 .nodeset v(xdut.xcontroller.xdown_above.qi)=1.2
 .nodeset v(xdut.xcontroller.above)=7.71161e-08
-.nodeset v(xdut.xcontroller.xdown_below.inb)=3.2998
+.nodeset v(xdut.xcontroller.xdown_below.inb)=3.29981
 .nodeset v(xdut.xcontroller.xdown_below.qb)=1.2
 .nodeset v(xdut.xcontroller.xdown_below.q)=4.03095e-08
 .nodeset v(xdut.xcontroller.xdown_below.qi)=1.2
@@ -191,7 +191,7 @@
 .nodeset v(xdut.xcontroller.xlogic.xbuf_src.net1)=1.2
 .nodeset v(xdut.xcontroller.xlogic.xbuf_snk.net1)=1.2
 .nodeset v(xdut.xcontroller.xsoft_start.run_b)=1.91565e-09
-.nodeset v(xdut.xcontroller.xsoft_start.mid)=9.57825e-10
+.nodeset v(xdut.xcontroller.xsoft_start.mid)=9.57826e-10
 .nodeset v(xdut.xcontroller.xsoft_start.run)=3.29981
 .nodeset v(xdut.xcontroller.xsoft_start.ramp)=0.499793
 .nodeset v(xdut.xcontroller.xsoft_start.xrss.dt)=0
@@ -202,20 +202,20 @@
 .nodeset v(xdut.xcontroller.xerror_amp.vbn)=0.983623
 .nodeset v(xdut.xcontroller.xerror_amp.vbnc)=1.29611
 .nodeset v(xdut.xcontroller.xerror_amp.tail)=1.27348
-.nodeset v(xdut.xcontroller.xerror_amp.fold1)=0.43672
-.nodeset v(xdut.xcontroller.xerror_amp.fold2)=0.417419
+.nodeset v(xdut.xcontroller.xerror_amp.fold1)=0.436725
+.nodeset v(xdut.xcontroller.xerror_amp.fold2)=0.418532
 .nodeset v(xdut.xcontroller.fb)=0.499993
-.nodeset v(xdut.xcontroller.xerror_amp.mir)=2.23019
-.nodeset v(xdut.xcontroller.xerror_amp.src1)=2.81937
-.nodeset v(xdut.xcontroller.xerror_amp.src2)=2.81309
+.nodeset v(xdut.xcontroller.xerror_amp.mir)=2.23021
+.nodeset v(xdut.xcontroller.xerror_amp.src1)=2.81936
+.nodeset v(xdut.xcontroller.xerror_amp.src2)=2.81334
 .nodeset v(xdut.xcontroller.xcompensator.xr1.dt)=0
 .nodeset v(xdut.xcontroller.xcompensator.xrb.dt)=0
 .nodeset v(xdut.xcontroller.xcompensator.r3)=0.999993
 .nodeset v(xdut.xcontroller.xcompensator.xr3.dt)=0
 .nodeset v(xdut.xcontroller.xcompensator.xc3.1)=0.999993
 .nodeset v(xdut.xcontroller.xcompensator.xr2.dt)=0
-.nodeset v(xdut.xcontroller.xcompensator.xc1.1)=1.10724
-.nodeset v(xdut.xcontroller.xcompensator.xc2.1)=1.10224
+.nodeset v(xdut.xcontroller.xcompensator.xc1.1)=1.16875
+.nodeset v(xdut.xcontroller.xcompensator.xc2.1)=1.16375
 .nodeset v(xdut.xcontroller.xramp.enb)=4.7892e-10
 .nodeset v(xdut.xcontroller.xramp.pref)=2.27571
 .nodeset v(xdut.xcontroller.xramp.nb)=0.895015
@@ -224,13 +224,13 @@
 .nodeset v(xdut.xcontroller.xramp.xrda.dt)=0
 .nodeset v(xdut.xcontroller.xramp.dbot)=0.0205196
 .nodeset v(xdut.xcontroller.xramp.xrdb.dt)=0
-.nodeset v(xdut.xcontroller.xramp.otail)=0.736551
+.nodeset v(xdut.xcontroller.xramp.otail)=0.736552
 .nodeset v(xdut.xcontroller.xramp.oa)=2.3978
 .nodeset v(xdut.xcontroller.xramp.follow)=1.65621
 .nodeset v(xdut.xcontroller.xramp.xrv.dt)=0
 .nodeset v(xdut.xcontroller.xramp.xcr.1)=1.6606
 .nodeset v(xdut.xcontroller.xramp.xcf.1)=0.862
-.nodeset v(xdut.xcontroller.xramp.pulse)=7.28221e-10
+.nodeset v(xdut.xcontroller.xramp.pulse)=7.28222e-10
 .nodeset v(xdut.xcontroller.xramp.d1)=3.2998
 .nodeset v(xdut.xcontroller.xramp.g1)=1.94398e-10
 .nodeset v(xdut.xcontroller.xramp.d2)=3.29977
@@ -241,13 +241,13 @@
 .nodeset v(xdut.xcontroller.xramp.pulse_b)=3.29981
 .nodeset v(xdut.xcontroller.xramp.na1)=3.75902e-10
 .nodeset v(xdut.xcontroller.xramp.na2)=1.87951e-10
-.nodeset v(xdut.xcontroller.xpwm.enb)=4.7892e-10
-.nodeset v(xdut.xcontroller.xpwm.a)=0.00472993
-.nodeset v(xdut.xcontroller.xpwm.b)=1.09462
+.nodeset v(xdut.xcontroller.xpwm.enb)=4.78921e-10
+.nodeset v(xdut.xcontroller.xpwm.a)=0.0118659
+.nodeset v(xdut.xcontroller.xpwm.b)=1.08974
 .nodeset v(xdut.xcontroller.xpwm.single)=3.29981
-.nodeset v(xdut.xcontroller.xpwm.tail)=2.25332
-.nodeset v(xdut.xcontroller.xpwm.pm)=2.02206
-.nodeset v(xdut.xcontroller.xpwm.sb)=8.11417e-10
+.nodeset v(xdut.xcontroller.xpwm.tail)=2.30843
+.nodeset v(xdut.xcontroller.xpwm.pm)=2.02821
+.nodeset v(xdut.xcontroller.xpwm.sb)=8.11418e-10
 .nodeset v(xdut.pwm)=3.29981
 .nodeset v(xdut.xcontroller.xfeedforward.fs)=5.91145e-09
 .nodeset v(xdut.xcontroller.xfeedforward.xrs.dt)=0
@@ -255,7 +255,7 @@
 .nodeset v(xdut.xcontroller.xfeedforward.xrk.dt)=0
 .nodeset v(xdut.xdriver.ckds)=3.2998
 .nodeset v(xdut.xdriver.xcdl.1)=3.2998
-.nodeset v(xdut.xdriver.ckd)=9.09543e-10
+.nodeset v(xdut.xdriver.ckd)=9.09544e-10
 .nodeset v(xdut.xdriver.enn)=0
 .nodeset v(xdut.xdriver.enx)=-6.50694e-19
 .nodeset v(xdut.xdriver.q)=0
@@ -286,17 +286,24 @@
 .nodeset v(xdut.xboot.dp)=3.3
 .nodeset v(xdut.boot)=3.3
 .nodeset v(xdut.xboot.q)=-0.05
-.nodeset v(xdut.xboot.qb)=3.3
-.nodeset v(xdut.xboot.qd)=-0.05
+.nodeset v(xdut.xboot.hsn)=3.3
+.nodeset v(xdut.xboot.rx)=0
+.nodeset v(xdut.xboot.pdg)=3.3
+.nodeset v(xdut.xboot.pa)=3.3
+.nodeset v(xdut.xboot.pb)=-0.05
 .nodeset v(xdut.xboot.qe)=3.3
 .nodeset v(xdut.xboot.det)=-0.05
 .nodeset v(xdut.xboot.pgm)=3.3
+.nodeset v(xdut.xboot.slowb)=3.3
 .nodeset v(xdut.xboot.gx)=4.28157e-05
+.nodeset v(xdut.xboot.gy)=-0.05
 .nodeset v(xdut.xboot.slow)=-0.05
 .nodeset v(xdut.xboot.xcft.1)=-0.05
-.nodeset v(xdut.xboot.fb)=3.3
-.nodeset v(xdut.xboot.pdg)=3.3
+.nodeset v(xdut.xboot.hgl)=3.3
 .nodeset v(xdut.hg)=-0.05
+.nodeset v(xdut.xboot.fb)=3.3
+.nodeset v(xdut.xboot.fx)=8.60493e-05
+.nodeset v(xdut.xboot.fy)=-0.05
 .nodeset v(xdut.xboot.lleg)=-8.80275e-20
 .nodeset v(xdut.xboot.n)=0
 .nodeset v(xdut.xboot.nb)=3.3
@@ -316,9 +323,9 @@
 .nodeset v(xdut.xpump.nd)=-0.00105636
 .nodeset v(xdut.xpump.gk)=-0.00105636
 .nodeset v(xdut.xpump.srcn)=3.29981
-.nodeset v(xdut.xpump.sa1)=2.80174e-11
+.nodeset v(xdut.xpump.sa1)=2.80175e-11
 .nodeset v(xdut.xpump.snkn)=3.29981
-.nodeset v(xdut.xpump.ka1)=2.80174e-11
+.nodeset v(xdut.xpump.ka1)=2.80175e-11
 .nodeset v(xdut.xpump.s1)=-0.00105636
 .nodeset v(xdut.xpump.s2)=3.29997
 .nodeset v(xdut.xpump.s3)=-0.00105636
@@ -330,8 +337,8 @@
 .nodeset v(xdut.xvddl_decap.xc.1)=1.2
 .nodeset v(xdut.xvddl_decap.mid)=0
 .nodeset v(xdut.xvddl_decap.xr.dt)=0
-.nodeset v(lout_in)=1.07532
-.nodeset v(out_wire)=1.07532
+.nodeset v(lout_in)=1.05813
+.nodeset v(out_wire)=1.05813
 .nodeset v(pump_wire)=0.999985
 .nodeset v(load_return)=0
 .nodeset v(vsense)=0.999995

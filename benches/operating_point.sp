@@ -8,11 +8,12 @@
 .param clock_delay=0
 .param setting={vsel > 0.5 ? 1.2 : 1.0}
 
-* steady values at the clock edge, measured at tt with the NMOS stage (1.5 us runs at 20, 150 and
-* 200 mA and 1.2 V, and one at 150 mA and 1.0 V) and fitted over the load
-.param il_start={(vsel > 0.5 ? 100.3m : 60m) + 1.2*iout_start}
-.param cap_start={setting + (vsel > 0.5 ? 4.3m : 3.4m)}
-.param eao_start={(vsel > 0.5 ? 1.1175 : 1.0692) + 0.2536*iout_start}
+* steady values at the clock edge, measured at tt with the repaired NMOS stage (1.2 us runs at 20
+* and 200 mA and 1.2 V, and one at 150 mA and 1.0 V, averaged over their last 20 edges) and fitted
+* over the load
+.param il_start={(vsel > 0.5 ? 51.8m : 12.9m) + 1.149*iout_start}
+.param cap_start={setting + (vsel > 0.5 ? 4.65m : 4.4m)}
+.param eao_start={(vsel > 0.5 ? 1.1929 : 1.1370) + 0.2117*iout_start}
 * At 3.6 V and 200 mA the operating point fails with EAO 5 mV below the integrator, and converges
 * with it 15 mV below. The other converter starts keep 5 mV.
 .param eao_edge={vdd > 3.45 && iout_start > 0.175 ? -15m : -5m}

@@ -872,3 +872,112 @@ Other misses at the crossings (open)
    stage's bench gives 65.2 mW and a drive ratio of 0.556 at fast_wcs (64.9 mW and 0.556 at
    ff_cold, so from the 3.6 V input rather than the passives). power_down found no operating point
    at slow_bcs. The diode times, comparator delays and slope trips miss as they do at tt.
+
+Power stage repair
+------------------
+
+The NMOS stage was reworked after its review in the converter: the switches as arrays of unit
+cells, a measured stage loss, the high side's own release path, a fallback timer that fires, and a
+DC path for the disabled boot rail. Figures here come from the block benches, run by hand with
+``signoff sim signoff/peak_window.toml BENCH --corner CORNER`` on the commits named, unless a
+converter run is named.
+
+Switch gate behind the per-instance gate resistance
+   The kit's sg13_hv NMOS puts 35 ohm in series with the gate of every instance, whatever its width,
+   so the 5000 um high side netlisted as one instance had a 0.41 ns gate time constant behind HG. In
+   a cut-out deck of the high side's turn-off at 0.52 A (ideal PVIN, BOOT held 3.3 V above SW, a
+   200 um pull-down), the edge cost 575 pJ as one instance and 150 pJ as ten cells of 500 um. Each
+   switch is now the ten unit cells of its array, each its own instance. In steady_150 at tt the
+   efficiency went from 51.7 to 57.5% and the high side's channel loss from 60.1 to 36.1 mW.
+
+Body diodes that do not clamp SW
+   The split made the stress worse: in the dead_time_driver bench at tt the low side saw 5.99 V and
+   the high side 5.52 V (4.11 and 4.26 V before). A DC sweep of one 500 um and one 5000 um sg13_hv
+   NMOS with the body on the source shows why. The drain-body diode passes 0.9 and 1.2 mA at 1 V
+   forward and 10.3 and 10.8 mA at 3 V, nearly the same for both, so the model limits the diode's
+   current per instance. The switches' body diodes therefore never carry the inductor current in
+   the dead time. SW flies past the rail until a channel conducts, in reverse while its gate is
+   still low, and with the split gates now following their drivers closely, the high side's gate
+   no longer rode up with SW through its own gate resistance. SW reached 5.95 V at the rising edge
+   with HG 1.8 V below it. Every edge must therefore be finished by a channel, which makes the
+   diode-time rows the switch-stress rows too.
+
+Stage loss from a formula
+   The power_switches bench added the conduction loss from I_rms squared and the on-resistance to
+   the drive, and read 56.7 mW for a stage that took about 130 mW in the converter. It now
+   integrates ids times vds of every cell and the energy that both drivers draw from PVIN and AVIN
+   over three whole cycles, with PWM ended at an inductor-current threshold that four short fitting
+   runs centre on 150 mA. The figure is printed only when the peak and valley currents are within
+   20 mA of the converter's (+531.8 and -231.8 mA at 3.3 V). On commit b88119f it gave 86.8 mW at
+   tt, against 92.0 mW for the same groups in steady_150 at tt (-5.6%). Most of the gap is the
+   converter's way of counting the drivers by each device's channel current at its rail, which
+   counts charge that flows back into PVIN or BOOT as drawn (40.9 against 35.9 mW measured at the
+   drivers' ammeters). Four problems met on the way: the switch currents saved by a control-section
+   save stayed at their operating-point value after alterparam and reset (now .save lines), the
+   output started 80 mV low after a refit (VSTART now scales with the start current), ss_hot
+   stopped with a time step too small in a high-side cell as SW overshot PVIN by 2.4 V (a 5 ps step
+   limit), and at ff_cold a refit start put PWM high at the operating point (PWM now held low
+   there).
+
+High side's release through the shifter's taper
+   The high side turned off 1.69 ns (tt) to 2.42 ns (ss_hot) after HS_ON fell, because the
+   pull-down waited on Q, then a 10 um device into 226 um of gate, then 16 um into the 200 um
+   pull-down. The pull-down's gate is now an inverter straight from Q, a cascoded release leg from
+   an AVIN inverter empties Q into AGND when the request ends, and the main pull-up's gate is low
+   only while the request holds, SW has risen and the timer has not fired, so it is off before the
+   pull-down conducts. The release went to 0.474 ns at tt and 0.649 ns at ss_hot with a 400 um
+   pull-down, and to 0.450 and 0.619 ns with 500 um (dead_time_driver bench, PWM held low).
+   Attempts that were not kept:
+
+   .. code-block:: text
+
+      Change                                            Release, tt / ss_hot   Why not kept
+      three-stage chain from Q, fan-out about four      0.70 ns (tt)           main pull-up off only at 0.76 ns
+      main pull-up's gate from an 80 um PMOS on Q       0.60 ns (tt)           overlap
+      pull-down's gate from the main pull-up's gate     1.16 ns (tt)           slower
+      release leg with its source on HS_ON              hung                   held HS_ON at 1.3 V
+      release leg without a PMOS parking its node       Q rose 1.87 ns late    fallback 3.16 ns
+      600 um pull-down                                  0.379 / 0.563 ns       time step too small at PVIN (tt)
+      48 um release leg                                 - / 0.622 ns           diode rise 0.222 ns
+      NMOS follower for the release node                - / 0.607 ns           diode rise 0.380 ns
+
+   At ss_hot the release splits into 0.22 ns from HS_ON to Q (HS_ON is driven by a 4 um device and
+   sees 32 um of gate here), 0.13 ns from Q to the pull-down's gate and 0.30 ns for HG's discharge,
+   with SW falling 4.6 V against the gate-drain charge.
+
+Fallback timer that did not fire
+   The fallback timer charged through a 0.5 by 2 um PMOS and fired 3.5 (ff_cold) to 7.2 ns (ss_hot)
+   after the request, so a start from rest, where SW never rises by itself, could not switch. The
+   timer is now a 5 um PMOS into a 3 by 3 um cap_cmim, the fallback devices are two 100 um cells
+   driven by a NAND of the timer, Q and an HG detector, and a keeper holds HG once it is near BOOT.
+   From rest the high side reaches 1.5 V above SW 1.46 ns after the request at tt, 2.14 ns at
+   ss_hot, 1.68 ns at ss_cold and 1.02 ns at ff_cold (boot_driver bench). The timer itself does not
+   set this spread: a 4 by 4 um capacitor moved it by less than 1 ps. The pull-down's gate falls
+   slowly as Q creeps toward BOOT through the 0.6 mA mirror, and the pull-down fights the fallback
+   device until about 1.8 ns at ss_hot. A stronger pull of Q to BOOT shortened the delay at every
+   corner, but the ratio between ss_hot and ff_cold stayed at about 2.05. An rppd timer spread 2.0
+   times, against 2.2 for the PMOS, and a third fallback cell slewed SW at 51.6 V/ns from rest at
+   ff_cold. The window also clashes with the low side's turn-off at ss_hot, where NG falls through
+   1.5 V about 1.55 ns after the request. The timeout is not yet started by the low side seen off,
+   because the boot domain has no copy of NG (LS_ON falls with the request).
+
+Disabled boot rail without a DC path
+   The disabled boot rail's only DC path was the boot PMOS's source-to-well junction, so power_down
+   set BOOT 0.6 V below PVIN with .ic and then read the boot capacitor charging through that
+   junction (24 uA). 1 Mohm of rhigh from PVIN to BOOT was tried first: the operating point failed
+   at tt by gmin stepping, source stepping and the transient fallback, with every solver option
+   tried, and converged only with a tie below about 10 kohm, which would cost 0.3 mA through each
+   on-time. The rail is now tied to PVIN by a 2 um PMOS whose gate is HG, on whenever the high side
+   is off. It costs about 0.2 pC a cycle back into PVIN at the rising edge (boot_driver bench at tt).
+   power_down no longer sets anything on the stage with .ic, and read 0.231 uA at tt with the clock
+   stopped and running, most of it the pump logic's cells on VDDL (133 nA) and leakage of the
+   switches and the pump's output devices on PVIN.
+
+power_down without an operating point at the other corners
+   With the keeper, power_down still found no operating point at ss_hot, ss_cold and ff_cold. At ss
+   the disabled dead_time_driver alone fails gmin stepping: several stack nodes (ENX, LOX2, FSX,
+   PGX, QP1 to QP3, LSX) sit between two off devices and are held only by leakage. Node sets for
+   the disabled stage alone did not help, nor 1 Tohm from every node to ground. With 10 Gohm from
+   every node (the converter benches' own setting) and 1e-10 S across the junctions, the operating
+   point at ss_hot converges by dynamic gmin stepping and the transient runs. Both conductances
+   draw from the supplies, so they can only raise the figure.

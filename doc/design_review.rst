@@ -8,7 +8,9 @@ power stage of the plan was read once more, which gave R15 to R28. The pump feed
 make the loop take a load step over from the pump, was read on its own, which gave R29 and R30. The
 NMOS power stage (dead_time_driver, boot_driver and power_switches) was read against findings R19 to
 R23 before it was placed in the converter, with its block benches run at tt, ss_hot and ff_cold and
-in the cases of a stopped clock, a held PWM and a positive valley, which gave R31 to R40. Each
+in the cases of a stopped clock, a held PWM and a positive valley, which gave R31 to R40. The
+converter with that stage was then read from a clean-clone CI run's netlists and waveforms, with
+cut-out decks of single edges, which gave R41 to R45. Each
 row gives the failing case, how serious it is, what the design does about it and which test or run
 covers it. "Here" means the test or run exists in this delivery; "to come" means it waits for a part
 that is not built yet, and the part stands in signoff/pending.
@@ -270,3 +272,47 @@ that is not built yet, and the part stands in signoff/pending.
      - minor
      - Comments corrected; the boot rail's headroom still holds (2.75 V at ss_hot).
      - boot_headroom row on the boot_driver bench at every corner (here).
+   * - R41
+     - Each switch was netlisted as one instance, so the kit's 35 ohm per-instance gate resistance sat
+       behind HG and NG (0.41 and 0.49 ns). The high side's turn-off at 0.52 A cost 528 pJ, most of
+       the converter's 60.1 mW of high-side channel loss.
+     - serious
+     - Here: each switch is the ten unit cells of its array, each its own instance. A cut-out of the
+       turn-off gives 150 pJ against 575 pJ as one instance, and steady_150 at tt went from 51.7 to
+       57.5%. The split exposed that the kit's body diodes barely conduct (design notes, "Body diodes
+       that do not clamp SW"), so the switch stress is still open.
+     - power_switches bench's measured loss, the diode-time rows and steady_150's breakdown (here).
+   * - R42
+     - The power_switches bench computed its loss from I_rms squared and the on-resistance plus the
+       drive, with no edge or diode term: 56.7 mW for a stage that took about 130 mW in the converter.
+     - serious
+     - Here: the bench integrates ids times vds of every cell and the energy both drivers draw over
+       whole cycles, at the converter's own peak and valley currents (within 20 mA, or no figure).
+     - power_stage_loss, within 5.6% of steady_150's share at tt (here; the row itself misses).
+   * - R43
+     - The high side turned off 1.69 ns (tt) to 2.42 ns (ss_hot) after its request, mostly in the
+       taper after the shifter, against 1.5 ns of blanking.
+     - serious
+     - Here: the pull-down's gate is driven straight from Q, a release leg empties Q, and the main
+       pull-up is off before the pull-down conducts. Release 0.450 ns at tt, 0.497 ns at ss_cold,
+       0.337 ns at ff_cold, still 0.619 ns at ss_hot. The blanking was kept, since the low side still
+       gets 1.09 to 2.13 ns at maximum duty and the boot rail stays above 2.54 V.
+     - hs_release row on the dead_time_driver bench with PWM held low, every corner (here; ss_hot
+       pending).
+   * - R44
+     - The fallback timer fired 3.5 ns (ff_cold) to 7.2 ns (ss_hot) after the request, so a start
+       from rest could not switch.
+     - serious
+     - Here in part: a faster timer and a fallback NAND. The high side now reaches 1.5 V above SW
+       1.02 (ff_cold) to 2.14 ns (ss_hot) after the request from rest, against 1.2 to 1.5 ns. The
+       spread is set by the pull-down's slow release of HG, not by the timer. Not yet started by
+       the low side seen off, because the boot domain has no copy of NG.
+     - fallback_delay row on the boot_driver bench from rest, every corner (here; three corners
+       pending); startup at ss_hot (to come).
+   * - R45
+     - The disabled boot rail had no DC path, so power_down set BOOT 0.6 V below PVIN and read the
+       boot capacitor charging (24 uA), and found no operating point at ss_hot and ss_cold.
+     - serious
+     - Here: a 2 um PMOS gated by HG ties BOOT to PVIN while the high side is off (1 Mohm of rhigh
+       left the operating point unsolvable), and power_down sets nothing on the stage with .ic.
+     - power_down_current and power_down_clock_running at every corner (here).
