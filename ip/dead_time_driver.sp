@@ -53,19 +53,19 @@ XMFIN FLAGN FLAG AGND AGND sg13_hv_nmos w=1u l=0.6u
 XMFIP FLAGN FLAG AVIN AVIN sg13_hv_pmos w=2u l=0.5u
 
 * low-side request, LSN low = on
-XMLSAN LSN QN LSX AGND sg13_hv_nmos w=3u l=0.6u
-XMLSBN LSX FLAG AGND AGND sg13_hv_nmos w=3u l=0.6u
-XMLSAP LSN QN AVIN AVIN sg13_hv_pmos w=6u l=0.5u
+XMLSAN LSN QN LSX AGND sg13_hv_nmos w=8u l=0.6u ; LSN falls early, so TL is high before the earliest release
+XMLSBN LSX FLAG AGND AGND sg13_hv_nmos w=8u l=0.6u
+XMLSAP LSN QN AVIN AVIN sg13_hv_pmos w=12u l=0.5u ; keeps NG's fall at the rising edge as early as with half of TL's load
 XMLSBP LSN FLAG AVIN AVIN sg13_hv_pmos w=2u l=0.5u
 
 * low-side taper from PVIN, TL high = on
-XMTLN TL LSN PGND PGND sg13_hv_nmos w=8u l=0.45u
-XMTLP TL LSN PVIN PVIN sg13_hv_pmos w=24u l=0.40u ng=2 ; drives 270 um of gate in 0.2 ns
+XMTLN TL LSN PGND PGND sg13_hv_nmos w=10u l=0.45u
+XMTLP TL LSN PVIN PVIN sg13_hv_pmos w=48u l=0.40u ng=4
 
 * MPDL's gate rises slowly, so MPU is off before MPDL conducts. The slow rise also keeps NG high
 * for at least 0.5 ns after the request falls, which lets the boot PMOS turn off before SW moves.
-XMTNN TLN TL PGND PGND sg13_hv_nmos w=20u l=0.45u ng=2 ; MPDL off before SW falls
-XMTNP TLN TL PVIN PVIN sg13_hv_pmos w=10u l=0.40u ; slow rise, NG at PVIN/2 0.66 to 1.24 ns after the request
+XMTNN TLN TL PGND PGND sg13_hv_nmos w=40u l=0.45u ng=4 ; MPDL off before SW falls
+XMTNP TLN TL PVIN PVIN sg13_hv_pmos w=10u l=0.40u ; slow rise, NG at PVIN/2 0.85 to 1.48 ns after the request
 
 * copy of the low side's on state
 XMLOAN LSONN QN LOX1 AGND sg13_hv_nmos w=3u l=0.6u
@@ -77,11 +77,9 @@ XMLOBP LSONN NG AVIN AVIN sg13_hv_pmos w=2u l=0.5u
 XMLOIN LS_ON LSONN AGND AGND sg13_hv_nmos w=4u l=0.6u
 XMLOIP LS_ON LSONN AVIN AVIN sg13_hv_pmos w=8u l=0.5u ; about 20 fF of boot-PMOS shifter input
 
-* SW detector
-* The inverter trips above mid-rail, early in the fall of SW, which wins back part of the release
-* path's delay. SW carries 20 um of gate here and nowhere else.
+* SW detector for the start flag
 XMDTN SWL SW PGND PGND sg13_hv_nmos w=2u l=0.45u ; holds SWL low while SW is high
-XMDTP SWL SW PVIN PVIN sg13_hv_pmos w=18u l=0.40u ng=2 ; high trip point, drives MPGR
+XMDTP SWL SW PVIN PVIN sg13_hv_pmos w=18u l=0.40u ng=2 ; high trip point
 
 * fallback timeout
 * TO rises through a long PMOS, so the fallback device turns MPU on gradually and a hard edge
@@ -90,16 +88,19 @@ XMTON TO TLN PGND PGND sg13_hv_nmos w=2u l=0.45u
 XMTOP TO TLN PVIN PVIN sg13_hv_pmos w=1.5u l=2u ; TO at PVIN/2 1.4 ns after the request at tt
 
 * final stage
-* MPU's gate PUG is pulled down only through the SW release or the fallback in series with the
-* request, so the request settles during the dead time and one edge of SWL turns the low side on.
-* The release sits above the request device. In the other order PGX rose when the request
-* arrived, kicked SWL through MPGR's gate-drain capacitance, and turned MPU on with the high
-* side still on.
-XMPGU PUG TL PVIN PVIN sg13_hv_pmos w=60u l=0.40u ng=6 ; MPU off before MPDL turns on
-XMPGT PGX TL PGND PGND sg13_hv_nmos w=160u l=0.45u ng=16 ; wide, so MPGR sets the fall of PUG
-XMPGR PUG SWL PGX PGND sg13_hv_nmos w=60u l=0.45u ng=6 ; release, PUG falls 80 ps after SWL
-XMPGF PUG TO PGX PGND sg13_hv_nmos w=20u l=0.45u ng=2 ; fallback, a third of the release
-XMPU NG PUG PVIN PVIN sg13_hv_pmos w=600u l=0.40u ng=60 ; NG to mid-rail 80 ps after PUG
+* The falling edge of SW turns the low side on by itself, because no inverter chain keeps up with
+* an edge of 30 to 60 V/ns. Once the request has raised TL, MPGR connects PUG to SW as an NMOS
+* with its source on SW, and XCK drags PUG down with the edge, so MPU conducts while SW is still
+* falling. At the rising edge TL falls first, so MPGU lifts PUG with MPGR already off.
+* Note that PUG follows SW about 1 V below PGND for a few tens of picoseconds, which forward-biases
+* the drain junctions of MPGR and MPGF to the substrate. Their guard ring must take that charge.
+* The fallback sits in series with the request device, because TO falls only after MPGU is on.
+XMPGU PUG TL PVIN PVIN sg13_hv_pmos w=140u l=0.40u ng=14 ; lifts PUG and XCK, MPU off before MPDL turns on
+XMPGT PGX TL PGND PGND sg13_hv_nmos w=20u l=0.45u ng=2
+XMPGR PUG TL SW PGND sg13_hv_nmos w=100u l=0.45u ng=10 ; wider coupled SW into TL and held MPDL on
+XMPGF PUG TO PGX PGND sg13_hv_nmos w=20u l=0.45u ng=2 ; fallback
+XCK PUG SW cap_cmim w=35u l=35u ; 1.8 pF, about the gate of MPU
+XMPU NG PUG PVIN PVIN sg13_hv_pmos w=700u l=0.40u ng=70 ; supplies the low side's Miller charge during the edge
 XMPDL NG TLN PGND PGND sg13_hv_nmos w=400u l=0.45u ng=40 ; NG falls in about 0.3 ns
 
 * wire loads

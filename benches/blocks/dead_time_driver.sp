@@ -9,7 +9,7 @@
 .param vdd=3.3
 .option method=gear reltol=1e-4
 
-* dead_time_driver 60 devices
+* dead_time_driver 63 devices
 
 * board capacitor and three bondwires on each rail, AVIN through 2 nH
 VIN board 0 {vdd}
@@ -56,6 +56,12 @@ XPS HG NG SW BOOT PVIN PGND power_switches
 * about 1.2 V out and the inductor current of 1.2 ns into a high-side pulse. Both step to
 * zero in 1 ps. The boot capacitor has no DC path, so its voltage is set.
 .ic v(BOOT)={2*vdd - 0.3}
+
+* The plain operating point did not converge, and gmin stepping failed in the isolbox's well diode
+* at one corner or another whenever the driver's sizes changed. The guess is the high-side pulse
+* that the run begins in, and Newton gets more iterations before it falls back to stepping.
+.nodeset v(SW)={vdd} v(HG)={2*vdd - 0.3} v(NG)=0 v(xdrv.pug)={vdd} v(xdrv.tl)=0 v(xdrv.tln)={vdd}
+.option itl1=1000 gmin=1e-11
 LF SW lx 10n
 VSTART lx ly pwl(0 {vdd-1.2} 1p 0)
 RF ly VOUT 0.314
@@ -78,8 +84,15 @@ meas tran tabove integ above from=15.2n to=35.2n
 meas tran thigh integ high from=15.2n to=35.2n
 let diode_rise_ns = tabove/2/1e-9
 let diode_fall_ns = tbelow/2/1e-9
+meas tran sw_low min vsw from=15.2n to=35.2n
+let sw_min_v = sw_low
+
+* both switches' gates above 0.7 V at once
+let both_on = ((v(NG) - v(PGND)) gt 0.7)*((v(HG) - v(SW)) gt 0.7)
+meas tran tboth integ both_on from=15.2n to=35.2n
+let overlap_ns = tboth/2/1e-9
 let duty_pct = thigh/20e-9*100
-print diode_rise_ns diode_fall_ns duty_pct
+print diode_rise_ns diode_fall_ns sw_min_v overlap_ns duty_pct
 
 * driver supply from AVIN
 meas tran iavin avg i(VIAV) from=15.2n to=35.2n
