@@ -9,7 +9,7 @@
 .param vdd=3.3
 .option method=gear reltol=1e-4
 
-* dead_time_driver 63 devices
+* dead_time_driver 61 devices
 
 * board capacitor and three bondwires on each rail, AVIN through 2 nH
 VIN board 0 {vdd}
