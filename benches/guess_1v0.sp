@@ -5,8 +5,8 @@
 .nodeset v(pvin_wire)=3.29997
 .nodeset v(pvin_meter)=3.29997
 .nodeset v(pvin)=3.29997
-.nodeset v(pgnd)=-0.00105636
-.nodeset v(pgnd_wire)=-0.00105636
+.nodeset v(pgnd)=-0.0010568
+.nodeset v(pgnd_wire)=-0.0010568
 .nodeset v(avin_wire)=3.29981
 .nodeset v(avin_meter)=3.29981
 .nodeset v(avin)=3.29981
@@ -49,13 +49,13 @@
 .nodeset v(xdut.xcontroller.xup_src.inbuf)=6.76123e-08
 .nodeset v(xdut.xcontroller.xup_src.qb)=3.2998
 .nodeset v(xdut.xcontroller.xup_src.q)=1.88653e-10
-.nodeset v(xdut.src_en_h)=7.72308e-10
+.nodeset v(xdut.src_en_h)=7.72309e-10
 .nodeset v(xdut.xcontroller.xup_snk.inb)=1.2
 .nodeset v(xdut.xcontroller.snk_en)=7.58998e-08
 .nodeset v(xdut.xcontroller.xup_snk.inbuf)=6.76123e-08
 .nodeset v(xdut.xcontroller.xup_snk.qb)=3.2998
 .nodeset v(xdut.xcontroller.xup_snk.q)=1.88653e-10
-.nodeset v(xdut.snk_en_h)=7.72308e-10
+.nodeset v(xdut.snk_en_h)=7.72309e-10
 .nodeset v(xdut.xcontroller.xbias.enb)=9.70007e-10
 .nodeset v(xdut.xcontroller.xbias.pb)=2.05139
 .nodeset v(xdut.xcontroller.xbias.nb)=0.923662
@@ -79,7 +79,7 @@
 .nodeset v(xdut.bias_ok)=3.29981
 .nodeset v(xdut.xcontroller.xclock_monitor.ckd)=3.29981
 .nodeset v(xdut.xcontroller.xclock_monitor.timer)=6.6288e-16
-.nodeset v(xdut.xcontroller.xclock_monitor.rs)=-2.56594e-19
+.nodeset v(xdut.xcontroller.xclock_monitor.rs)=-2.56592e-19
 .nodeset v(xdut.xcontroller.xclock_monitor.xrt.dt)=0
 .nodeset v(xdut.xcontroller.xclock_monitor.xct.1)=6.6288e-16
 .nodeset v(xdut.clk_ok)=3.29979
@@ -255,7 +255,7 @@
 .nodeset v(xdut.xcontroller.xfeedforward.xrk.dt)=0
 .nodeset v(xdut.xdriver.ckds)=3.2998
 .nodeset v(xdut.xdriver.xcdl.1)=3.2998
-.nodeset v(xdut.xdriver.ckd)=9.09544e-10
+.nodeset v(xdut.xdriver.ckd)=9.09543e-10
 .nodeset v(xdut.xdriver.enn)=0
 .nodeset v(xdut.xdriver.enx)=-6.50694e-19
 .nodeset v(xdut.xdriver.q)=0
@@ -282,6 +282,7 @@
 .nodeset v(xdut.xdriver.to)=3.3
 .nodeset v(xdut.xdriver.pug)=0
 .nodeset v(xdut.xdriver.pgx)=0
+.nodeset v(xdut.xdriver.xck.1)=0
 .nodeset v(xdut.xboot.leg)=2.55407
 .nodeset v(xdut.xboot.dp)=3.3
 .nodeset v(xdut.boot)=3.3
@@ -302,7 +303,7 @@
 .nodeset v(xdut.xboot.hgl)=3.3
 .nodeset v(xdut.hg)=-0.05
 .nodeset v(xdut.xboot.fb)=3.3
-.nodeset v(xdut.xboot.fx)=8.60493e-05
+.nodeset v(xdut.xboot.fx)=8.60489e-05
 .nodeset v(xdut.xboot.fy)=-0.05
 .nodeset v(xdut.xboot.lleg)=-8.80275e-20
 .nodeset v(xdut.xboot.n)=0
@@ -311,7 +312,7 @@
 .nodeset v(xdut.xboot.bx)=-0.05
 .nodeset v(xdut.xboot.xcb.1)=3.3
 .nodeset v(xdut.xswitches.xcd.1)=3.29997
-.nodeset v(xdut.xswitches.dc)=-0.00105636
+.nodeset v(xdut.xswitches.dc)=-0.0010568
 .nodeset v(xdut.xswitches.xrd.dt)=0
 .nodeset v(xdut.xpump.vbn)=1.0574
 .nodeset v(xdut.xpump.vbp)=1.86886
@@ -320,16 +321,16 @@
 .nodeset v(xdut.xpump.pd)=3.29997
 .nodeset v(pump)=1
 .nodeset v(xdut.xpump.gs)=3.29997
-.nodeset v(xdut.xpump.nd)=-0.00105636
-.nodeset v(xdut.xpump.gk)=-0.00105636
+.nodeset v(xdut.xpump.nd)=-0.0010568
+.nodeset v(xdut.xpump.gk)=-0.0010568
 .nodeset v(xdut.xpump.srcn)=3.29981
-.nodeset v(xdut.xpump.sa1)=2.80175e-11
+.nodeset v(xdut.xpump.sa1)=2.80173e-11
 .nodeset v(xdut.xpump.snkn)=3.29981
-.nodeset v(xdut.xpump.ka1)=2.80175e-11
-.nodeset v(xdut.xpump.s1)=-0.00105636
+.nodeset v(xdut.xpump.ka1)=2.80173e-11
+.nodeset v(xdut.xpump.s1)=-0.0010568
 .nodeset v(xdut.xpump.s2)=3.29997
-.nodeset v(xdut.xpump.s3)=-0.00105636
-.nodeset v(xdut.xpump.k1)=-0.00105636
+.nodeset v(xdut.xpump.s3)=-0.0010568
+.nodeset v(xdut.xpump.k1)=-0.0010568
 .nodeset v(xdut.xpump.k2)=3.29997
 .nodeset v(xdut.xavin_decap.xc.1)=3.29981
 .nodeset v(xdut.xavin_decap.mid)=0
