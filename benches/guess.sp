@@ -5,8 +5,8 @@
 .nodeset v(pvin_wire)=3.29997
 .nodeset v(pvin_meter)=3.29997
 .nodeset v(pvin)=3.29997
-.nodeset v(pgnd)=-0.0010568
-.nodeset v(pgnd_wire)=-0.0010568
+.nodeset v(pgnd)=-0.00105636
+.nodeset v(pgnd_wire)=-0.00105636
 .nodeset v(avin_wire)=3.29981
 .nodeset v(avin_meter)=3.29981
 .nodeset v(avin)=3.29981
@@ -79,7 +79,7 @@
 .nodeset v(xdut.bias_ok)=3.29981
 .nodeset v(xdut.xcontroller.xclock_monitor.ckd)=3.29981
 .nodeset v(xdut.xcontroller.xclock_monitor.timer)=6.6288e-16
-.nodeset v(xdut.xcontroller.xclock_monitor.rs)=2.87482e-19
+.nodeset v(xdut.xcontroller.xclock_monitor.rs)=4.46917e-24
 .nodeset v(xdut.xcontroller.xclock_monitor.xrt.dt)=0
 .nodeset v(xdut.xcontroller.xclock_monitor.xct.1)=6.6288e-16
 .nodeset v(xdut.clk_ok)=3.29979
@@ -255,12 +255,12 @@
 .nodeset v(xdut.xcontroller.xfeedforward.xrk.dt)=0
 .nodeset v(xdut.xdriver.ckds)=3.2998
 .nodeset v(xdut.xdriver.xcdl.1)=3.2998
-.nodeset v(xdut.xdriver.ckd)=9.09544e-10
+.nodeset v(xdut.xdriver.ckd)=9.09545e-10
 .nodeset v(xdut.xdriver.enn)=0
-.nodeset v(xdut.xdriver.enx)=7.6194e-235
+.nodeset v(xdut.xdriver.enx)=6.99857e-21
 .nodeset v(xdut.xdriver.q)=0
 .nodeset v(xdut.xdriver.lx)=3.3
-.nodeset v(xdut.xdriver.qx)=5.29493e-139
+.nodeset v(xdut.xdriver.qx)=1.43812e-18
 .nodeset v(xdut.xdriver.qp1)=0.0225003
 .nodeset v(xdut.xdriver.qp2)=0.0103484
 .nodeset v(xdut.xdriver.qp3)=0.0103919
@@ -271,18 +271,17 @@
 .nodeset v(xdut.xdriver.swl)=3.3
 .nodeset v(xdut.xdriver.flagn)=0
 .nodeset v(xdut.xdriver.lsn)=0
-.nodeset v(xdut.xdriver.lsx)=1.62864e-19
+.nodeset v(xdut.xdriver.lsx)=6.84276e-19
 .nodeset v(xdut.xdriver.tl)=3.3
 .nodeset v(xdut.xdriver.tln)=0
 .nodeset v(xdut.xdriver.lsonn)=0
-.nodeset v(xdut.xdriver.lox1)=1.70088e-20
-.nodeset v(xdut.xdriver.lox2)=-1.64227e-20
+.nodeset v(xdut.xdriver.lox1)=4.52694e-19
+.nodeset v(xdut.xdriver.lox2)=3.73167e-20
 .nodeset v(xdut.ls_on)=3.3
 .nodeset v(sw)=-0.05
 .nodeset v(xdut.xdriver.to)=3.3
 .nodeset v(xdut.xdriver.pug)=0
 .nodeset v(xdut.xdriver.pgx)=0
-.nodeset v(xdut.xdriver.xck.1)=0
 .nodeset v(xdut.xboot.leg)=2.55407
 .nodeset v(xdut.xboot.dp)=3.3
 .nodeset v(xdut.boot)=3.3
@@ -296,7 +295,7 @@
 .nodeset v(xdut.xboot.det)=-0.05
 .nodeset v(xdut.xboot.pgm)=3.3
 .nodeset v(xdut.xboot.slowb)=3.3
-.nodeset v(xdut.xboot.gx)=4.28157e-05
+.nodeset v(xdut.xboot.gx)=4.2816e-05
 .nodeset v(xdut.xboot.gy)=-0.05
 .nodeset v(xdut.xboot.slow)=-0.05
 .nodeset v(xdut.xboot.xcft.1)=-0.05
@@ -305,32 +304,32 @@
 .nodeset v(xdut.xboot.fb)=3.3
 .nodeset v(xdut.xboot.fx)=8.60489e-05
 .nodeset v(xdut.xboot.fy)=-0.05
-.nodeset v(xdut.xboot.lleg)=2.31511e-20
+.nodeset v(xdut.xboot.lleg)=2.60248e-19
 .nodeset v(xdut.xboot.n)=0
 .nodeset v(xdut.xboot.nb)=3.3
 .nodeset v(xdut.xboot.bg)=-0.05
 .nodeset v(xdut.xboot.bx)=-0.05
 .nodeset v(xdut.xboot.xcb.1)=3.3
 .nodeset v(xdut.xswitches.xcd.1)=3.29997
-.nodeset v(xdut.xswitches.dc)=-0.0010568
+.nodeset v(xdut.xswitches.dc)=-0.00105636
 .nodeset v(xdut.xswitches.xrd.dt)=0
 .nodeset v(xdut.xpump.vbn)=1.0574
 .nodeset v(xdut.xpump.vbp)=1.86886
 .nodeset v(xdut.xpump.xcbn.1)=1.0574
 .nodeset v(xdut.xpump.xcbp.1)=3.29997
 .nodeset v(xdut.xpump.pd)=3.29997
-.nodeset v(pump)=1.2
+.nodeset v(pump)=1.20001
 .nodeset v(xdut.xpump.gs)=3.29997
-.nodeset v(xdut.xpump.nd)=-0.0010568
-.nodeset v(xdut.xpump.gk)=-0.0010568
+.nodeset v(xdut.xpump.nd)=-0.00105636
+.nodeset v(xdut.xpump.gk)=-0.00105636
 .nodeset v(xdut.xpump.srcn)=3.29981
-.nodeset v(xdut.xpump.sa1)=2.80175e-11
+.nodeset v(xdut.xpump.sa1)=2.80174e-11
 .nodeset v(xdut.xpump.snkn)=3.29981
-.nodeset v(xdut.xpump.ka1)=2.80175e-11
-.nodeset v(xdut.xpump.s1)=-0.0010568
+.nodeset v(xdut.xpump.ka1)=2.80174e-11
+.nodeset v(xdut.xpump.s1)=-0.00105636
 .nodeset v(xdut.xpump.s2)=3.29997
-.nodeset v(xdut.xpump.s3)=-0.0010568
-.nodeset v(xdut.xpump.k1)=-0.0010568
+.nodeset v(xdut.xpump.s3)=-0.00105636
+.nodeset v(xdut.xpump.k1)=-0.00105636
 .nodeset v(xdut.xpump.k2)=3.29997
 .nodeset v(xdut.xavin_decap.xc.1)=3.29981
 .nodeset v(xdut.xavin_decap.mid)=0
@@ -340,7 +339,7 @@
 .nodeset v(xdut.xvddl_decap.xr.dt)=0
 .nodeset v(lout_in)=1.27034
 .nodeset v(out_wire)=1.27034
-.nodeset v(pump_wire)=1.2
+.nodeset v(pump_wire)=1.19999
 .nodeset v(load_return)=0
 .nodeset v(vsense)=1.19999
 .nodeset v(inject1)=1.19999
