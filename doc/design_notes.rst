@@ -981,3 +981,56 @@ power_down without an operating point at the other corners
    every node (the converter benches' own setting) and 1e-10 S across the junctions, the operating
    point at ss_hot converges by dynamic gmin stepping and the transient runs. Both conductances
    draw from the supplies, so they can only raise the figure.
+
+Low side released too late at the falling edge
+   At the high side's turn-off the middle 3 V of SW's fall takes about 50 ps (60 V/ns at tt), and
+   the old release path (SW detector, SWL, MPGR, PUG, MPU) took about 0.2 ns, so SW fell to -1.85 V
+   and stayed below -0.3 V for 0.198 ns at tt and 0.324 ns at ss_hot. NG floated meanwhile and was
+   pulled to -0.67 V by the low side's gate-drain capacitance. MPGR now ties PUG to SW as a common
+   gate stage once TL is high, and a 1.8 pF cap_cmim from SW to PUG pulls PUG down with the edge
+   itself, with MPU widened to 700 um and MPGU to 140 um so that PUG and the capacitor are lifted
+   in time at the rising edge. The diode time fell to 0.098 ns at tt and 0.170 ns at ss_hot
+   (dead_time_driver bench on commit 624a700), but SW's lowest point did not move (-1.67 to
+   -2.06 V over the corners). A DC sweep of the ten low-side cells shows why: to carry 0.5 A in
+   reverse at SW = -0.4 V their gates need about 1.0 V, which they would have to reach while SW is
+   still near PVIN and the high side still conducts. The minimum comes about 40 ps into the edge,
+   before any drive can act, so the high side's largest VDS (4.9 to 5.3 V) can only come down with
+   a slower turn-off edge. PUG follows SW to about -1 V for a few tens of picoseconds, which
+   forward-biases the drain junctions of MPGR and MPGF, and their layout needs a guard ring.
+   Variants that were not kept: MPU at 900 um with 3.7 pF (0.076 ns at tt, but 0.46 ns of gate
+   overlap at the rising edge), MPU at 900 um with 2.4 pF (drive ratio 0.535), MPDL held on by a
+   capacitor from SW (NG's rise pulled its gate back on), and a faster TL fall (rising-edge diode
+   time 0.170 ns at ss_hot).
+
+Faster HS_ON fall (not kept)
+   HS_ON is driven by a 4 um NMOS into about 32 um of the boot driver's gate, and at ss_hot 0.22 ns
+   of the 0.62 ns release is spent before Q falls. With 12 um the release went to 0.599 ns at ss_hot
+   and 0.483 ns at ss_cold, but the rising edge's diode time at ss_hot rose from 0.090 to 0.147 ns;
+   with 8 um, 0.128 ns. With 8 um and the PMOS widened from 8 to 16 um the diode times at ss_hot
+   were 0 ns, but both gates were on together for 0.22 ns at the rising edge (0.07 ns before) and
+   the block bench found no operating point at tt and ff_cold. The driver was left at 4 and 8 um.
+
+Efficiency below 65% (attempt 3, repaired stage)
+   With the switches split into cells, the high side's own release path, the fallback timer and the
+   low side released by the SW edge, steady_150 at tt and 1.2 V gives 61.8% (291.5 mW in for
+   180.1 mW out, drift 0.22 mV, run by hand on the final netlist): filter 23.3 mW, high side
+   18.2 mW and low side 12.6 mW in their channels, gate drive 28.6 mW, the rest of the drivers
+   15.6 mW, boot supply 2.1 mW, decoupling 2.2 mW, body diodes 3.4 mW, controller 6.6 mW and pump
+   0.2 mW (+0.46% against the input). Against attempt 2 the channels lost 58 mW and the drivers
+   gained 5 mW. In the by-hand sign-off on commit e0490e3 ss_hot gave 64.8%, ff_cold 56.3% and
+   ss_cold 71.3%, but none of these runs had settled (6.1, 2.4 and 16.6 mV of drift, and a filter
+   loss from 13 to 29 mW against 23 mW at tt), because they start from values fitted at tt. The
+   breakdown at ss_hot read high side 22.7, low side 14.8, gate drive 22.4, drivers 12.4, diodes
+   4.4 and controller 5.6 mW; at ff_cold 26.2, 15.3, 35.5, 19.1, 3.0 and 7.7 mW. The switch widths
+   were kept: in the stage bench at ss_hot the conduction and the gate drive are about equal
+   (about 26 and 21 mW before the last driver changes), so the widths sit near their optimum
+   there, and at tt the drive exceeds the conduction. The driver's own share (15.6 mW, about half
+   of the gate drive) is the next target, with a narrower switch at tt's expense. 65% at tt is not
+   met.
+
+Saved operating point that the sign-off could not start from
+   make guess after the low side's new release saved a point from make speed, but in the by-hand
+   sign-off on commit e0490e3 steady_150 at tt and 1.2 V then found no operating point by gmin or
+   source stepping, while every load step and the other steady runs converged. The point saved one
+   change earlier converges for every 1.2 V converter deck at every corner (each deck's operating
+   point and first nanosecond checked by hand), so it is the one committed.

@@ -15,11 +15,14 @@ both pumps off, holds the soft-start tracking and the compensator at reset, and 
 logic whenever no clock edge has come for about 50 ns, and until the bias is ready.
 
 The power stage has an sg13_hv NMOS high side in an isolated p-well on a boot rail: dead_time_driver
-(PWM latch, blanking, start flag and the SW-released low-side stage, 60 devices), boot_driver
-(level shifter into the BOOT-SW domain, SW detector, boot PMOS and the 150 pF boot capacitor) and
-power_switches. The first cut's PMOS stage is gone from the converter. A review of the NMOS stage
-(design review, R31 to R40) left some findings open, chiefly a high-side turn-off longer than the
-blanking, a fallback timer that does not fire and body-diode times above 0.1 ns.
+(PWM latch, blanking, start flag and the low side released by the SW edge, 61 devices), boot_driver
+(level shifter into the BOOT-SW domain, the high side's own release path, SW detector, fallback
+timer, boot PMOS, boot-rail keeper and the 150 pF boot capacitor) and power_switches, where each
+switch is the ten unit cells of its drawn array (high side 10 x 500 um, low side 10 x 600 um),
+because the kit's model puts 35 ohm of gate resistance into every instance. The kit's body diodes
+pass only a few milliamperes per instance, so SW is held at its rails only by the switches'
+channels, and the switch stress is still above its row (design notes, "Body diodes that do not
+clamp SW").
 
 ```
                  VBG ─► reference_ladder ─VSET─► soft_start ─VREF─► error_amplifier ─EAO─► pwm_comparator ─PWM─┐
@@ -53,59 +56,77 @@ the first 25 ns of each run, as the chip's power-on sequence does.
 
 ## Results
 
-Every figure below is from the transistor-level schematic netlists (no layout exists yet). The
-converter rows come from run D, the whole sign-off (`make signoff`) run by hand on this commit's
-netlists on 2026-12-23, before the last changes to the start of power_down (see the note under the
-table). Where a row is given for two clock phases (0 / 5 ns) or two settings (1.0 / 1.2 V), both
+Every figure below is from the transistor-level schematic netlists (no layout exists yet). Unless a
+row says otherwise, it comes from run S, the whole sign-off (`make signoff`) run by hand on commit
+e0490e3. Where a row is given for two clock phases (0 / 5 ns) or two settings (1.0 / 1.2 V), both
 figures are shown. "—" means that no run gave a figure, with the reason in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Peak deviation, 20 to 200 mA, phase 0 / 5 ns | at most 50 mV | 48.2 / 22.9 mV | 65.5 / 65.0 mV, unmet | 24.8 / 21.1 mV | 20.8 / 18.4 mV |
-| Peak deviation, 200 to 20 mA, phase 0 / 5 ns | at most 50 mV | 16.8 / 32.2 mV | 43.1 / — mV | 17.6 / 40.0 mV | 63.2 / 62.5 mV, unmet |
-| Recovery to 12 mV, rising step | at most 800 ns | 386 / 222 ns | 337 / 333 ns | 153 / 167 ns | 185 / 229 ns |
-| Recovery to 12 mV, falling step | at most 800 ns | 187 / 445 ns | 303 / — ns | 142 / 286 ns | 230 / 225 ns |
-| Window trip after the rising step | at least -20 mV | -17.5 / -12.1 mV | -12.9 / -17.6 mV | -19.5 / -14.7 mV | -18.0 / -11.8 mV |
-| Window trip after the falling step | at most 20 mV | 12.0 / 17.8 mV | 15.9 / — mV | 13.2 / 18.7 mV | 19.8 / 14.4 mV |
-| Source pump on-time, rising step | above zero | 109 / 62 ns | 0 / 0 ns, unmet | 68 / 66 ns | 44 / 27 ns |
-| Sink pump on-time, falling step | above zero | 21 / 92 ns | 0 / — ns, unmet | 17 / 67 ns | 0 / 0 ns, unmet |
-| Highest VDDL-side net above VDDL, rising step | at most 150 mV | 53 / 65 mV | 62 / 67 mV | 107 / 112 mV | 33 / 52 mV |
-| Largest switch VDS, rising step | at most 4.0 V (project) | 4.69 / 4.37 V, unmet | 4.85 / 4.85 V, unmet | 4.41 / 4.44 V, unmet | 3.97 / 3.97 V |
-| Largest switch VDS, falling step | at most 4.0 V (project) | 4.55 / 4.72 V, unmet | 4.88 / — V, unmet | 4.51 / 4.64 V, unmet | 3.98 / 3.98 V |
-| Largest switch VDS, steady 150 mA, 1.2 V | at most 4.0 V (project) | 4.26 V, unmet | 4.73 V, unmet | 4.24 V, unmet | 3.95 V |
-| Regulation at 150 mA, 1.0 / 1.2 V | ±1% at tt, ±2% over corners | +0.046 / +0.053% | +0.60 / +0.73% | -0.13 / -0.005% | -0.04 / -0.08% |
-| Drift across the steady window, 1.0 / 1.2 V | ±2 mV (project) | 0.19 / 0.53 mV | 6.18 / 8.68 mV, unmet | 1.52 / 0.10 mV | 2.60 / 4.65 mV, unmet |
-| Efficiency at 150 mA, 1.2 V | at least 65% (72% stretch) | 51.7%, unmet | 53.0%, unmet | 54.7%, unmet | 50.0%, unmet |
-| Loss breakdown against the input power | ±2% (project) | -1.57% | -1.68% | -1.51% | -1.19% |
-| Controller current from AVIN | at most 2 mA, at tt | 1.77 mA | | | |
-| Power-down current at 85 C, clock stopped / running (run P) | at most 2 uA | 25.4 / 25.4 uA, unmet | —, no operating point | —, no operating point | 23.6 / 23.6 uA, unmet |
-| Bias start-up | at most 200 ns | 56.8 ns | 64.6 ns | 57.5 ns | 47.1 ns |
+| Peak deviation, 20 to 200 mA, phase 0 / 5 ns | at most 50 mV | 54.8 / 55.6 mV, unmet | 62.4 / 62.1 mV, unmet | 26.3 / 57.2 mV, unmet | 21.7 / 18.4 mV |
+| Peak deviation, 200 to 20 mA, phase 0 / 5 ns | at most 50 mV | 32.1 / 34.3 mV | 44.3 / — mV | 28.7 / 25.3 mV | 31.3 / 43.8 mV |
+| Recovery to 12 mV, rising step | at most 800 ns | 216 / 234 ns | 337 / 332 ns | 137 / 237 ns | 104 / 71 ns |
+| Recovery to 12 mV, falling step | at most 800 ns | 286 / 290 ns | 321 / — ns | 196 / 241 ns | 269 / 270 ns |
+| Source pump on-time, rising step | above zero | 105 / 120 ns | 0 / 0 ns, unmet | 41 / 105 ns | 20 / 21 ns |
+| Sink pump on-time, falling step | above zero | 62 / 90 ns | 0 / — ns, unmet | 60 / 30 ns | 80 / 116 ns |
+| Largest switch VDS, either step | at most 4.0 V (project) | 5.29 to 5.30 V, unmet | 5.10 to 5.41 V, unmet | 5.23 V, unmet | 5.34 to 5.42 V, unmet |
+| Regulation at 150 mA, 1.0 / 1.2 V | ±1% at tt, ±2% over corners | +0.041 / +0.042% (1) | +0.82 / +0.57% | +0.008 / +0.007% | -0.099 / -0.087% |
+| Drift across the steady window, 1.0 / 1.2 V | ±2 mV (project) | 0.22 / 0.22 mV (1) | 4.75 / 6.06 mV, unmet | 0.08 / 16.6 mV, unmet | 1.74 / 2.37 mV, unmet |
+| Efficiency at 150 mA, 1.2 V | at least 65% (72% stretch) | 61.8%, unmet (1) | 64.8%, unmet (2) | 71.3% (2) | 56.3%, unmet (2) |
+| Controller current from AVIN | at most 2 mA, at tt | 1.99 mA (1) | | | |
+| Power-down current at 85 C, clock stopped / running | at most 2 uA | 0.635 / 0.635 uA | 0.435 / 0.435 uA | 0.435 / 0.435 uA | 1.649 / 1.650 uA |
+| Bias start-up | at most 200 ns | within the row, 64.6 ns at the worst corner | | | |
 | Reset test in Icarus | 0 unknown outputs | 0 | | | |
-| Ripple, pump pulses at 200 mA, start-up, phase margin | | — (1) | | | |
-| Model agreement, logic bench, slack, routing | | — (2) | | | |
+| Ripple, pump pulses at 200 mA, start-up, phase margin | | — (3) | | | |
+| Model agreement, logic bench, slack, routing | | — (4) | | | |
 
-The regulating benches start from values fitted at tt (benches/operating_point.sp). At ss_hot the
-output starts about 30 mV above its setting and at ff_cold it starts off too, so the pump logic is
-still disarmed when the step comes and neither pump fires there. This is why the ss_hot and
-ff_cold load-step rows and the drift rows miss; start values for each corner are the next step.
-In the falling step at ss_hot, clock phase 5 ns, ABOVE_H is already high when the step comes and
-the figure script refuses the run.
+1. From steady_150 at tt and 1.2 V run by hand on the final commit, which starts from the saved
+   point of commit 60cbd13 (run T). In run S that run found no operating point from a point saved
+   later (design notes, "Saved operating point that the sign-off could not start from").
+2. Not settled: every regulating run starts from values fitted at tt, and these runs still drift
+   by 2.4 to 16.6 mV, so their efficiency is not a usable figure.
+3. steady_200 (with mismatch), startup, startup_prebias and loop_gain are not run in CI, because at
+   about 0.6 s of CPU per simulated ns the whole set does not fit CI's time. They run by hand
+   through `sim/by_hand.toml` and have not been run with the repaired stage.
+4. Not built yet; see `signoff/pending`.
 
-The power-down rows (at most 2 uA at 85 C) found no operating point in run D, because the disabled
-converter's boot rail has no DC path. power_down now holds the stage's logic and the boot rail 0.6 V
-below PVIN for its operating point (benches/stage_off.sp). In run P that gives 25.4 uA at tt and
-23.6 uA at ff_cold, most of it from PVIN, and still no operating point at ss_hot and ss_cold; the
-first cut's stage gave 0.226 uA. The PVIN current is most likely the boot capacitor charging from
-its set value during the measuring window, which has not been confirmed.
+The rising step at tt shows what the pump leaves to the loop. The first droop of the cycle-averaged
+output is 18 mV, 15 ns after the step, but the output then swings at about 12 MHz, the source pump
+fires again at each trough, and the worst point is -55 mV at 126 ns. At ss_hot neither pump fires,
+because the run starts at the tt start values and the pump logic is not yet armed when the step
+comes. The figure script still counts only the excursion in the step's own direction.
 
-At 150 mA and 1.2 V, steady_150 at tt breaks the input power down as follows (run D): 180.1 mW out
-of 348.5 mW in, filter 22.9 mW, high side 60.1 mW and low side 28.5 mW in their channels, gate
-drive 28.7 mW, the rest of the drivers 10.7 mW, boot supply 2.1 mW, decoupling 2.1 mW, body diodes
-1.9 mW, controller (AVIN and VDDL) 5.8 mW and the pump's output stage 0.2 mW, which add up to
-343.1 mW (-1.57%). The drivers are counted by what they draw from their rail, because the charge lost
-in the gate resistance of the devices they drive shows in no device current. The switches' channel
-losses are mostly the high side's turn-off at 0.5 A (design notes, "Efficiency below 65% (attempt
-2, NMOS stage)").
+At 150 mA and 1.2 V, steady_150 at tt breaks the input power down as follows (run T): 180.1 mW out
+of 291.5 mW in, filter 23.3 mW, high side 18.2 mW and low side 12.6 mW in their channels, gate drive
+28.6 mW, the rest of the drivers 15.6 mW, boot supply 2.1 mW, decoupling 2.2 mW, body diodes
+3.4 mW, controller (AVIN and VDDL) 6.6 mW and the pump's output stage 0.2 mW, which add up to
+292.8 mW (+0.46%). The drivers are counted by what they draw from their rail, because the charge lost
+in the gate resistance of the devices they drive shows in no device current.
+
+The power-down figures come from a real operating point of the disabled converter. Its boot rail is
+tied to PVIN by a small PMOS gated by HG, and at the ss corners the bench gives every node 10 Gohm
+to ground and the junctions 1e-10 S, without which the operating point fails. Both can only add to
+the figure. At ff_cold 1.1 uA of the 1.65 uA is the pump logic's cells on VDDL.
+
+The NMOS power stage, from its block benches in run S. The benches drive the stage open-loop at
+150 mA. The power_switches bench ends each pulse at an inductor-current threshold that short
+fitting runs set, so that the peak and valley are those of the converter (+532 / -232 mA at 3.3 V),
+and it measures the loss of every switch cell and the energy that both drivers draw.
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Switches with drive at 150 mA (power_stage_loss) | at most 62 mW at tt and ss_hot | 69.8 mW, unmet | 68.1 mW, unmet | | |
+| Drivers' own charge against the switch gate charge | at most 0.5 | 0.496 | 0.477 | | |
+| High side off after its request, PWM held low (hs_release) | at most 0.5 ns (project) | 0.452 ns | 0.622 ns, unmet | 0.502 ns, unmet | 0.339 ns |
+| High side at 1.5 V from rest after its request (fallback_delay) | 1.2 to 1.5 ns (project) | 1.46 ns | 2.14 ns, unmet | 1.68 ns, unmet | 1.02 ns, unmet |
+| Body-diode time, rising / falling edge | at most 0.1 ns | 0 / 0.096 ns | 0.090 / 0.166 ns, unmet | 0.059 / 0.101 ns | 0 / 0.075 ns |
+| Both gates on together at the rising edge | | 0.147 ns | 0.069 ns | 0.124 ns | 0.185 ns |
+| Boot rail above SW as HG rises (boot_headroom) | at least 2.5 V | 2.92 V | 2.62 V | 2.66 V | 3.19 V |
+| On-resistance, high / low side | | 301 / 220 mohm | 424 / 283 mohm | | |
+
+The stage bench's loss at tt agrees with the same groups of steady_150's breakdown within 5.6% (on
+commit b88119f, before the last driver changes). The rows on diode times run at tt and ss_hot; the
+other corners are printed without a row.
 
 The window ADC, from its block benches at tt (run D):
 
@@ -119,26 +140,11 @@ The window ADC, from its block benches at tt (run D):
 | Offset, systematic / sigma of 24 samples | ±0.5 mV / at most 1.4 mV | 0.09 / 1.30 mV (sigma from run F) |
 | Comparator current, enabled / disabled | at most 150 uA / 10 nA | 141 uA / 0.27 nA |
 
-The NMOS power stage, from its block benches. The benches drive the stage open-loop at 150 mA and
-about 40% duty. Figures at tt and ss_hot, and boot_headroom at every corner, are from run D; the
-rest from run G.
-
-| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| Switches with drive at 150 mA (power_stage_loss) | at most 62 mW at tt and ss_hot | 56.7 mW | 51.7 mW | 43.8 mW (G) | 62.5 mW (G) |
-| Drivers' own charge against the switch gate charge (drive_overhead) | at most 0.5 | 0.493 | 0.465 | 0.422 (G) | 0.470 (G) |
-| Body-diode time, rising / falling edge (dead_time_driver bench) | at most 0.1 ns | 0.229 / 0.252 ns, unmet | 0.299 / 0.479 ns, unmet | | |
-| Boot rail above SW as HG rises (boot_headroom) | at least 2.5 V | 2.92 V | 2.70 V | 2.69 V | 3.09 V |
-| On-resistance, high / low side | | 307 / 232 mohm | 426 / 303 mohm | 266 / 198 mohm | 216 / 170 mohm |
-
-The block bench's 56.7 mW at tt is far below the 130 mW that the same stage takes in the converter
-(run D), and the difference has not been traced yet.
-
 The clock monitor, from its block bench (run D): CLK_OK falls 49.9 ns after the last clock edge at
 tt (63.8, 57.8 and 37.8 ns at ss_hot, ss_cold and ff_cold, against 35 to 65 ns), and it draws
 8.9 uA at tt.
 
-The mode changes, from `make modes` at tt on this commit's converter, except as noted (run M2):
+The mode changes, from `make modes` at tt on the converter before the stage's repair (run M2), not rerun since:
 
 | Run | Conditions | Result |
 |---|---|---|
@@ -147,27 +153,17 @@ The mode changes, from `make modes` at tt on this commit's converter, except as 
 | clock_late | 20 mA, clock 2 us after EN | fails: no operating point; run before the start from rest got its held stage state, not rerun |
 | clock_pause | 150 mA, clock low for 200 ns at 0.3 us | fails: stops with a time step too small at PVIN at 816.8 ns |
 
-Runs, all on 2026-12-23:
+Runs:
 
-- D: `make signoff` by hand in the working tree of this commit (before the power_down change and the
-  documents), 19:45 to 20:29, 8 runs at once; each converter run's figures as its post printed them.
-- P: `signoff sim signoff/peak_window.toml power_down --corner tt,ss_hot,ss_cold,ff_cold` on this
-  commit.
+- S: `make signoff` by hand in the working tree of commit e0490e3 on 2026-12-24, 02:47 to 03:24,
+  8 runs at once; each converter run's figures as its post printed them.
+- T: `signoff sim signoff/peak_window.toml steady_150 --corner tt --at vsel=1` on commit d305db8
+  (the final netlists and saved point), 2026-12-24.
+- D: `make signoff` by hand on commit a1dce35's netlists on 2026-12-23 (window ADC and clock monitor,
+  whose blocks have not changed since).
 - F: `signoff sim signoff/peak_window.toml window_comparator_bench window_adc_bench --corner tt`
   on commit 236c652 (unchanged blocks).
-- G: `signoff sim signoff/peak_window.toml power_switches_bench dead_time_driver_bench
-  boot_driver_bench` at each corner, on the blocks of commit 4786b3b except the boot_driver's
-  pull-down gate driver, then 6 um rather than 16 um.
-- M2: `make modes` at tt on this commit's converter, run alongside run D at low priority, before
-  the start from rest got its held stage state.
-
-Notes:
-
-1. steady_200 (with mismatch), startup, startup_prebias and loop_gain are not run in CI, because at
-   about 0.66 s of CPU per simulated ns the whole set does not fit CI's time. They run by hand
-   through `sim/by_hand.toml` and have not been run with the NMOS stage; their rows stand in
-   `signoff/pending`.
-2. Not built yet; see `signoff/pending`.
+- M2: `make modes` at tt on commit a1dce35's converter, 2026-12-23.
 
 ## Getting started
 
@@ -221,21 +217,18 @@ project's own rows.
 
 A converter run costs its device count times its time points times its Newton iterations, and every
 device is evaluated at every iteration. `make speed` runs 200 ns of steady_150 at tt and prints
-ngspice's own CPU time per simulated ns: 0.662 s on 2026-12-23 with the NMOS stage and gear at
-reltol 2e-3, with three other runs on the 8-core machine, against the 0.3 s that the run-cost budget
-asks (`run_cost` in `signoff/pending`). The converter has about 487 OSDI devices against the plan's
-350. The CPU time of each converter bench at tt in run D, with eight runs on the machine:
+ngspice's own CPU time per simulated ns: 0.577 s on 2026-12-24 with the repaired stage and gear at
+reltol 2e-3, with other runs on the 8-core machine, against the 0.3 s that the run-cost budget asks
+(`run_cost` in `signoff/pending`). Counted from the netlists, the IP has 469 kit devices below
+peak_window (controller 290, dead_time_driver 61, boot_driver 58, power_switches 23) against the
+plan's 350. The CPU time of each converter bench at tt in run S, with eight runs on the machine:
 
 | Bench | Simulated | CPU at tt |
 |---|---|---|
-| load_rise, each phase | 1.25 us | 1,181 s |
-| load_fall, each phase | 1.25 us | 912 s |
-| steady_150, each setting | 0.35 us | 235 s |
+| load_rise, each phase | 1.25 us | 844 s |
+| load_fall, each phase | 1.25 us | 848 s |
+| steady_150, each setting | 0.35 us | 213 s |
+| power_down, both runs | 2 x 0.3 us | about 9 minutes of wall time at tt |
 
-The whole CI run's wall time is printed at its end by `.ci/run` (`CI wall time`). Run D, the same
-sign-off without the unit tests, took 44 minutes of wall time on the 8-core machine, with the mode
-runs alongside at low priority and, for its last 15 minutes, three fitting runs at normal priority.
-The clean-clone CI run of commit a1dce35 on 2026-12-23 (`bash .ci/run` with an empty HOME and
-CI=true) took 2344 s (39 minutes) on the same machine with no other simulation running. It ended
-SIGNOFF OPEN with 42 of 77 items passed and gave every figure of run D unchanged (its values.csv is
-identical); load_rise at tt took 880 s of CPU there.
+The whole CI run's wall time is printed at its end by `.ci/run` (`CI wall time`). Run S, the same
+sign-off without the unit tests, took 37 minutes of wall time on the 8-core machine.
