@@ -232,3 +232,7 @@ plan's 350. The CPU time of each converter bench at tt in run S, with eight runs
 
 The whole CI run's wall time is printed at its end by `.ci/run` (`CI wall time`). Run S, the same
 sign-off without the unit tests, took 37 minutes of wall time on the 8-core machine.
+The clean-clone CI run of commit 4559315 on 2026-12-24 (`bash .ci/run` with an empty HOME and
+CI=true) took 2547 s (42 minutes) and ended SIGNOFF OPEN with 43 of 79 items passed; no converter
+run timed out or stopped. Its steady_150 at tt and 1.2 V gave 61.78% and 1.99 mA, and load_rise at
+tt 54.7 / 55.5 mV, within 0.1 mV of runs S and T.
