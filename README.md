@@ -121,7 +121,7 @@ The benches that CI does not run yet, by hand at tt (run X, and Y for ss_hot):
 | Bench | Result |
 |---|---|
 | loop_gain, 150 mA, 1.2 V | crossover 9.58 MHz, phase margin 85.5 degrees (at least 6 MHz and 45 degrees) |
-| steady_200, nominal and 8 mismatch samples | ripple 12.3 mV nominal, 11.9 to 16.7 mV in 7 samples (at most 25 mV); no pump pulse; drift 0.79 mV nominal; sample 4 found no operating point |
+| steady_200, nominal and 8 mismatch samples | ripple 12.3 mV nominal, 11.9 to 16.7 mV in 7 samples (at most 25 mV); no pump pulse; drift 0.79 mV nominal; sample 4 found no operating point; pump settled at the start, fails after a step soon after EN |
 | startup, 20 mA, 1.2 / 1.0 V | 1030.6 ns at 1.2 V (at most 2000 ns); at 1.0 V no operating point (1130 ns on commit fe6828b) |
 | startup at ss_hot, 1.2 V (run Y) | 1132 ns, and the stage switches on its first request, about 307 ns after EN |
 | load_rise, phase 2.5 / 7.5 ns | 22.4 / 27.4 mV, second excursion 0.105 / 0.101 of the first droop |
