@@ -55,8 +55,19 @@ Rvsel vsel_source VSEL 100
 Vpor por_source 0 pwl(0 0 {por_at} 0 {por_at+100p} {vddl})
 Rpor por_source POR_N 100
 
-* the IP
+* the IP, with AGND on the board's ground, or on one bondwire as in a package where the deck sets
+* agnd_wire=1 after including this file
+.param agnd_wire=0
+.if (agnd_wire > 0.5)
+Xdut PVIN PGND AVIN AGND VDDL SW PUMP VOUT_S VBG CLK EN VSEL POR_N peak_window
+Lagnd AGND agnd_lead 1n
+Ragnd_loss AGND agnd_lead 25
+Ragnd agnd_lead 0 50m
+* Without this node set the operating point fails from the simulator's own start at tt.
+.nodeset v(AGND)=0
+.else
 Xdut PVIN PGND AVIN 0 VDDL SW PUMP VOUT_S VBG CLK EN VSEL POR_N peak_window
+.endif
 
 * output filter: two bondwires as 10 nH with a Q of 20 at 100 MHz, 100 nF with 10 mohm ESR
 * Bstart is a short once the run has begun. At the operating point, where the inductor is a short

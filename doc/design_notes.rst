@@ -1165,3 +1165,54 @@ power_down at tt after the feed-forward's new topology
    current flowing back into PVIN as the circuit went on settling. With FB given a node set too,
    dynamic gmin stepping converges and the figures are 0.614 uA at tt, 0.425 uA at the ss corners
    and 1.576 uA at ff_cold (run W2 of the README).
+
+Current pump not ready after enable
+-----------------------------------
+
+The product wakes straight into full load, so a load step can come as soon as the output is within
+2% of its setting after EN. Figures here come from the wake bench and from the pump's bench from
+EN (``current_pump_wake_bench``), in runs Z1 to Z6 of the README.
+
+Gate capacitors charged by the 20 uA legs
+   The pump's mirror gates sit on 94 pF (VBN) and 135 pF (VBP), which hold them while the drain
+   switches swing the mirror drains. After EN only the 20 uA bias legs charge them, and VBP starts
+   only once VBN is up. In the pump's bench from EN the source delivered 0.0003 mA and the sink
+   0.01 mA 1 us after EN at tt, and nothing above 38 mA 2 us after EN at any corner, where the same
+   pump enabled from its operating point gives 88 to 179 mA (run Z3). In the wake bench at tt (run
+   Z1, step 1004 ns after EN) the pumps traded pulses through the whole 200 mA plateau: ripple
+   44.3 mV and 3 enable pulses in its last 400 ns, against 25 mV and none.
+
+   A replica of the two bias legs now runs at 20 times (VBN) and 40 times (VBP) their current, into
+   diodes 20 and 40 times wider, so it sets the same gate voltages at the same current density. For
+   the first 1.3 us (tt) to 2.2 us (ss_cold) after EN it is switched onto VBN and VBP. A timer
+   (1.4 pF charged by about 2 uA from a VBN mirror) ends it, and its three thresholds open the VBP
+   switch first, the VBN switch next, and stop the replica's current last, so that neither gate is
+   left on a replica node that is collapsing. The source and sink now deliver 95.5 to 98.5% of
+   their current 1 us after EN at every corner (run Z3). In the wake bench at tt (run Z2) the step
+   came 1014 ns after EN and gave 22.6 / 23.9 mV, recovery in 316 / 68 ns, ripple 19.1 mV and no
+   pump pulse in the last 400 ns of the plateau. The source fired once, for 17 ns, and the loop
+   then carried the output about 16 mV above its setting, from which it decays over the plateau.
+
+First replica: legs switched in and out at their diodes
+   The first cut switched a second leg and a second diode, 20 times wider, onto VBN and VBP and cut
+   both off when the timer ran out. The timer's slow edge turned the current off before the diode,
+   or the other way round, and VBN fell 47 mV at the handover, which the 20 uA leg took microseconds
+   to make up (sink 131 mA at 2 us against 148 mA). Connecting a replica node through a switch
+   leaves the gate at the replica's voltage whatever the order in which the switches open.
+
+VBP switch too weak at ss_hot
+   A PMOS switch with its well on PVIN, at 1.5 V on VBPF, lost so much to the body effect that VBP
+   was still 49 mV above VBPF when it opened at ss_hot. With the well on VBP the drain diode
+   forward-biased once the replica stopped and VBPF rose, which dragged VBP up (source current
+   94 mA at 6 us). The switch sits in a well of its own on VBPF, 80 um wide.
+
+Replica leakage in power-down
+   In power-down the replica's 160 um PMOS, its switch on, leaked into VBN, and XMF3 mirrored that
+   from PVIN: power_down at tt read 0.902 uA against 0.614 uA before. A PMOS gated by the inverted
+   EN_H now cuts the replica's leg off in power-down (0.638 uA at tt, run Z4), and both switches in
+   that leg are 40 um wide, since at 10 um their drop left the replica 6% short at ss_hot.
+
+Wake trigger on the start-up's first pass
+   The first wake deck stepped as soon as the output first came within 2%, which during start-up is
+   the fast rise on its way to a 1.31 V overshoot, 400 ns after EN. The step now waits until the
+   output has stayed within the band for 50 ns.

@@ -345,3 +345,9 @@ that is not built yet, and the part stands in signoff/pending.
        figures count either sign and print the largest excursion after the first droop.
      - second_excursion_ratio_rise and _fall at every corner and both phases, the peak-deviation
        rows counting either sign, make load-steps at four phases, and loop_crossover by hand (here).
+   * - R49
+     - A step soon after EN met the pump's gates charging from 20 uA legs; the pumps then traded
+       pulses.
+     - serious
+     - Here: a 20 to 40 times replica holds them for 1.3 to 2.2 us.
+     - wake and pump ready rows (here).

@@ -27,6 +27,18 @@ RECOVERY_BAND = 12e-3
 TURN = 1e-3
 START_ENABLE = 100e-9
 START_FINAL_CYCLES = 20
+# wake: EN at 100 ns, the load steps from 20 to 200 mA in 10 ns once the output stays within 2% of
+# its setting, and back 700 ns later; each step is followed for 700 ns
+WAKE_ENABLE = 100e-9
+WAKE_BAND = 0.02
+WAKE_LOAD = (0.02, 0.2)
+WAKE_EDGE = 10e-9
+WAKE_HOLD = 700e-9
+WAKE_PLATEAU = 400e-9
+# the deck steps at the first tick, 3 ns after a rising clock edge, once the output has stayed
+# WAKE_STAY in the band
+WAKE_STAY = 50e-9
+WAKE_LAG = 2 * PERIOD
 # injected tones, each the clock divided by a whole number, and a window of whole periods of all of them
 LOOP_TONES = (1.25e6, 2.5e6, 5e6, 6.25e6, 10e6, 12.5e6, 20e6)
 LOOP_START = 0.4e-6
@@ -548,6 +560,98 @@ def loop_gain(waves, frequencies, start, stop):
     return tone_figures(gains) | crossover(gains)
 
 
+def wake_steps(waves):
+    """Starts of the rising and falling load steps of the wake bench, from the load current.
+
+    Each step is a linear 10 ns edge, so it starts half an edge before the current passes midway.
+    """
+    time, iload = need(waves, "time", "iload")
+    middle = sum(WAKE_LOAD) / 2
+    rises = rising_edges(time, iload, middle)
+    if not len(rises):
+        raise BadInput("the load never steps up")
+    falls = rising_edges(time, -iload, -middle)
+    falls = falls[falls > rises[0]]
+    if not len(falls):
+        raise BadInput("the load never steps back")
+    return float(rises[0]) - WAKE_EDGE / 2, float(falls[0]) - WAKE_EDGE / 2
+
+
+def until(waves, stop):
+    """The waves up to stop.
+
+    The wake deck stops the simulator once its last step has been followed, and ngspice then fills
+    the rest of its time grid with zeros, which this leaves out. A run that ends before stop, or
+    whose supplies fall to zero before it, fails.
+    """
+    time, = need(waves, "time")
+    keep = time <= stop + 1e-15
+    if stop - time[keep][-1] > PERIOD / 10:
+        raise BadInput(f"the run ends at {1e9 * time[-1]:.1f} ns, before {1e9 * stop:.1f} ns")
+    kept = {name: values[keep] for name, values in waves.items()}
+    check_supplies(kept)
+    return kept
+
+
+def wake_response(waves, rise, fall, end):
+    """Peak deviation and recovery of the wake bench's two steps, the rise judged up to the fall."""
+    figures = {}
+    for direction, step, stop in (("rise", rise, fall), ("fall", fall, end)):
+        result = load_step(waves, direction, step, stop)
+        figures[f"deviation_{direction}_mv"] = result["deviation_mv"]
+        figures[f"recovery_{direction}_ns"] = result["recovery_ns"]
+    return figures
+
+
+def wake_plateau(waves, fall):
+    """Ripple and pump enable pulses over the last WAKE_PLATEAU of the 200 mA plateau."""
+    time, vout = need(waves, "time", "vout")
+    start = fall - WAKE_PLATEAU
+    inside = window(time, start, fall)
+    return {"ripple_mv": 1e3 * float(vout[inside].max() - vout[inside].min())} | pump_fires(waves, start, fall)
+
+
+def wake_start(waves, setting, rise):
+    """When the step came, from EN and from the start of the output's last stay within the band.
+
+    The deck steps at the first tick after the output has stayed WAKE_STAY within the band. A step
+    that comes sooner after the stay began, or more than WAKE_LAG later, or while the output is
+    outside the band, was not placed as the bench intends, so it fails.
+    """
+    time, vout = need(waves, "time", "vout")
+    before = window(time, WAKE_ENABLE, rise)
+    t, v = time[before], vout[before]
+    outside = np.abs(v - setting) >= WAKE_BAND * setting
+    if outside[-1]:
+        raise BadInput("the output is outside the band when the step comes")
+    if not outside.any():
+        raise BadInput("the output is within the band from EN on")
+    entry = float(t[np.nonzero(outside)[0][-1] + 1])
+    stay = rise - entry
+    if not WAKE_STAY - PERIOD / 10 <= stay <= WAKE_STAY + WAKE_LAG:
+        raise BadInput(f"the step comes {1e9 * stay:.1f} ns after the output enters the band for good")
+    return {"step_after_en_ns": 1e9 * (rise - WAKE_ENABLE), "in_band_ns": 1e9 * stay}
+
+
+def wake_parts(waves, setting):
+    """The wake bench's figures, each from the run up to the end of its second step."""
+    try:
+        rise, fall = wake_steps(waves)
+        kept = until(waves, fall + WAKE_HOLD)
+    except BadInput as error:
+        problem = error
+
+        def failed():
+            raise problem
+        return [failed]
+    end = stop_of(kept)
+    return [lambda: run_sound(kept),
+            lambda: wake_response(kept, rise, fall, end),
+            lambda: wake_plateau(kept, fall),
+            lambda: wake_start(kept, setting, rise),
+            lambda: stress(kept, PERIOD, end), lambda: vddl_side(kept, PERIOD, end)]
+
+
 # benches
 
 def stop_of(waves):
@@ -596,6 +700,8 @@ def bench_parts(bench, waves, setting, phase):
     value fails, and the figures read from the enables are then left out. Each bench ends with the
     stress and VDDL-side figures from its second cycle on.
     """
+    if bench == "wake":
+        return wake_parts(waves, setting)
     if bench in ("steady_150", "steady_200"):
         parts = steady_bench(waves, setting, count_pumps=bench == "steady_200")
     elif bench in ("load_rise", "load_fall"):
@@ -612,7 +718,7 @@ def bench_parts(bench, waves, setting, phase):
         lambda: stress(waves, PERIOD, stop_of(waves)), lambda: vddl_side(waves, PERIOD, stop_of(waves))]
 
 
-BENCHES = ("steady_150", "steady_200", "load_rise", "load_fall", "startup", "startup_prebias", "loop_gain")
+BENCHES = ("steady_150", "steady_200", "load_rise", "load_fall", "startup", "startup_prebias", "loop_gain", "wake")
 
 
 def print_figures(figures):

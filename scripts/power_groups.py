@@ -224,6 +224,27 @@ def deck(terms, currents, generator):
     return header, save_lines, let_lines
 
 
+def placement(board, subcircuits, name):
+    """The bench's nets on the IP's pins, from the board's line or lines that place it.
+
+    The board may place the IP once for each way of grounding AGND (on the board's ground or on a
+    bondwire), and those lines must agree on every other pin, because the loss groups take AGND as
+    the bench's ground in any case.
+    """
+    placed = [[word.lower() for word in line.split()] for line in board.splitlines()
+              if line.lower().startswith(f"{BENCH_INSTANCE} ")]
+    if not placed or any(words[-1] != TOP for words in placed):
+        raise BadNetlist(f"{name} places {TOP} as {BENCH_INSTANCE} {len(placed)} times")
+    if TOP not in subcircuits:
+        raise BadNetlist(f"no subcircuit {TOP}")
+    top_ports = subcircuits[TOP][0]
+    masked = {tuple("" if port in BENCH_NETS else net for port, net in zip(top_ports, words[1:-1]))
+              for words in placed}
+    if len(masked) != 1:
+        raise BadNetlist(f"{name} places {TOP} as {BENCH_INSTANCE} on different nets")
+    return placed[0][1:-1]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--ip", default="ip", help="folder of the block netlists")
@@ -231,12 +252,9 @@ def main(argv=None):
     parser.add_argument("--out", default="benches", help="folder for losses_save.sp and losses_let.sp")
     args = parser.parse_args(argv)
     try:
-        placed = [line.split() for line in Path(args.board).read_text().splitlines()
-                  if line.lower().startswith(f"{BENCH_INSTANCE} ")]
-        if len(placed) != 1 or placed[0][-1].lower() != TOP:
-            raise BadNetlist(f"{args.board} places {TOP} as {BENCH_INSTANCE} {len(placed)} times")
-        bench_ports = [word.lower() for word in placed[0][1:-1]]
-        terms, currents = devices(read_subcircuits(args.ip), bench_ports)
+        subcircuits = read_subcircuits(args.ip)
+        bench_ports = placement(Path(args.board).read_text(), subcircuits, args.board)
+        terms, currents = devices(subcircuits, bench_ports)
     except (BadNetlist, OSError) as error:
         print(f"power_groups: {error}", file=sys.stderr)
         return 1

@@ -745,3 +745,133 @@ def test_command_with_an_enable_at_mid_rail_fails(tmp_path, capsys):
     result = printed(capsys)
     assert "pump_on_ns" not in result and "pump_nc" not in result and "trip_ns" not in result
     assert float(result["deviation_mv"]) == pytest.approx(40, abs=0.2)
+
+
+# wake
+
+WAKE_RISE = 1.0e-6
+WAKE_FALL = WAKE_RISE + 700e-9
+WAKE_STOP = WAKE_FALL + 720e-9
+# the output answers each step this much later
+WAKE_DELAY = 5e-9
+
+
+def wake_load(time, rise=WAKE_RISE, fall=WAKE_FALL):
+    """20 mA, with 180 mA added over a 10 ns edge at rise and taken off over one at fall."""
+    up = np.clip((time - rise) / 10e-9, 0, 1)
+    down = np.clip((time - fall) / 10e-9, 0, 1)
+    return 0.02 + 0.18 * (up - down)
+
+
+def wake_waves(dip=0.040, bump=0.025, rise=WAKE_RISE, fall=WAKE_FALL, stop=WAKE_STOP, end=2.6e-6):
+    """The wake bench's run: the output ramps from EN to 1.2 V, a decaying dip after the rise and a
+    bump after the fall, and after stop every vector at zero, as the deck leaves its time grid."""
+    time = grid(end)
+    vout = np.clip((time - figures.WAKE_ENABLE) / 800e-9, 0, 1) * 1.2
+    for step, height in ((rise, -dip), (fall, bump)):
+        after = time >= step + WAKE_DELAY
+        vout[after] += height * np.exp(-(time[after] - step - WAKE_DELAY) / 100e-9)
+    waves = {"time": time, "vout": vout, "iload": wake_load(time, rise, fall)}
+    waves |= quiet_logic(time) | power_stage(time)
+    stopped = time > stop
+    for name in waves:
+        if name != "time":
+            waves[name] = np.where(stopped, 0.0, waves[name])
+    return waves
+
+
+def test_wake_steps_from_the_load():
+    waves = wake_waves()
+    rise, fall = figures.wake_steps(waves)
+    assert rise == pytest.approx(WAKE_RISE, abs=0.05e-9)
+    assert fall == pytest.approx(WAKE_FALL, abs=0.05e-9)
+
+
+@pytest.mark.parametrize("load", [lambda time: np.full_like(time, 0.02),
+                                  lambda time: 0.02 + 0.18 * np.clip((time - WAKE_RISE) / 10e-9, 0, 1),
+                                  lambda time: 0.2 - 0.18 * np.clip((time - WAKE_RISE) / 10e-9, 0, 1)])
+def test_wake_load_without_both_steps_fails(load):
+    time = grid(2e-6)
+    with pytest.raises(figures.BadInput):
+        figures.wake_steps({"time": time, "iload": load(time)})
+
+
+@pytest.mark.parametrize("dip, bump", [(0.040, 0.025), (0.025, 0.040)])
+def test_wake_response_of_each_step(dip, bump):
+    waves = figures.until(wake_waves(dip, bump), WAKE_FALL + 700e-9)
+    result = figures.wake_response(waves, WAKE_RISE, WAKE_FALL, WAKE_FALL + 700e-9)
+    # the output is flat at 1.2 V from 900 ns, so each step is judged from there
+    assert result["deviation_rise_mv"] == pytest.approx(1e3 * dip, abs=0.1)
+    assert result["deviation_fall_mv"] == pytest.approx(1e3 * bump, abs=0.1)
+    # the final level still holds about 0.1 mV of the step, which moves the recovery by 0.6 ns
+    assert result["recovery_rise_ns"] == pytest.approx(5 + 100 * math.log(dip / 0.012), abs=1)
+    assert result["recovery_fall_ns"] == pytest.approx(5 + 100 * math.log(bump / 0.012), abs=1)
+
+
+def test_wake_keeps_the_run_up_to_its_last_step():
+    kept = figures.until(wake_waves(), WAKE_FALL + 700e-9)
+    assert kept["time"][-1] == pytest.approx(WAKE_FALL + 700e-9, abs=STEP)
+    assert kept["v_avin"].min() == pytest.approx(3.3)
+    with pytest.raises(figures.BadInput):
+        figures.until(wake_waves(end=WAKE_FALL + 500e-9), WAKE_FALL + 700e-9)
+    with pytest.raises(figures.BadInput):
+        figures.until(wake_waves(stop=WAKE_FALL + 500e-9), WAKE_FALL + 700e-9)
+
+
+def test_wake_plateau_ripple_and_pulses_in_the_last_400_ns():
+    waves = figures.until(wake_waves(dip=0.0, bump=0.0), WAKE_FALL + 700e-9)
+    time = waves["time"]
+    plateau = (time > WAKE_RISE) & (time < WAKE_FALL)
+    waves["vout"] = waves["vout"] + np.where(plateau, ripple(time, 0.006), 0.0)
+    # a spike and a pulse before the last 400 ns, and one pulse inside them
+    waves["vout"] = waves["vout"] + lobe(time, WAKE_FALL - 500e-9, 5e-9, -0.030)
+    waves["src_en_h"] = pulse(time, WAKE_FALL - 450e-9, WAKE_FALL - 440e-9, 3.3)
+    waves["snk_en_h"] = pulse(time, WAKE_FALL - 200e-9, WAKE_FALL - 190e-9, 3.3)
+    result = figures.wake_plateau(waves, WAKE_FALL)
+    assert result["ripple_mv"] == pytest.approx(12, abs=0.01)
+    assert result["pump_fires"] == 1
+    waves["vout"] = waves["vout"] + lobe(time, WAKE_FALL - 100e-9, 5e-9, 0.030)
+    assert figures.wake_plateau(waves, WAKE_FALL)["ripple_mv"] == pytest.approx(36, abs=0.5)
+
+
+# the ramp from EN at 100 ns to 1.2 V over 800 ns reaches 98% at 884 ns
+WAKE_ENTRY = figures.WAKE_ENABLE + 0.98 * 800e-9
+
+
+def test_wake_step_after_enable_and_after_the_band():
+    result = figures.wake_start(wake_waves(), 1.2, WAKE_ENTRY + 55e-9)
+    assert result["in_band_ns"] == pytest.approx(55, abs=0.1)
+    assert result["step_after_en_ns"] == pytest.approx(1e9 * (WAKE_ENTRY + 55e-9 - figures.WAKE_ENABLE), abs=0.05)
+
+
+def test_wake_stay_counts_from_the_last_entry():
+    waves = wake_waves(dip=0.0, bump=0.0)
+    # an overshoot of 80 mV from 950 to 1000 ns, out of the band from about 955 to 995 ns
+    waves["vout"] = waves["vout"] + lobe(waves["time"], 950e-9, 50e-9, 0.080)
+    result = figures.wake_start(waves, 1.2, 1.06e-6)
+    # 80 mV sin(pi t / 50 ns) falls below 24 mV 4.85 ns before its end
+    assert result["in_band_ns"] == pytest.approx(60 + 50 / math.pi * math.asin(0.3), abs=0.1)
+
+
+@pytest.mark.parametrize("stay", [20e-9, 100e-9, -5e-9])
+def test_wake_step_out_of_place_fails(stay):
+    with pytest.raises(figures.BadInput):
+        figures.wake_start(wake_waves(), 1.2, WAKE_ENTRY + stay)
+
+
+def test_wake_command_prints_its_figures(tmp_path, capsys):
+    rise = WAKE_ENTRY + 55e-9
+    fall = rise + 700e-9
+    write(tmp_path, wake_waves(rise=rise, fall=fall, stop=fall + 720e-9))
+    assert figures.main(["wake", "--folder", str(tmp_path)]) == 0
+    result = printed(capsys)
+    assert float(result["deviation_fall_mv"]) == pytest.approx(25, abs=0.1)
+    assert float(result["in_band_ns"]) == pytest.approx(55, abs=0.1)
+    assert int(float(result["pump_fires"])) == 0
+    assert "hs_vds_max_v" in result
+
+
+def test_wake_run_that_stopped_before_its_last_step_fails(tmp_path, capsys):
+    write(tmp_path, wake_waves(stop=WAKE_FALL + 300e-9))
+    assert figures.main(["wake", "--folder", str(tmp_path)]) == 1
+    assert printed(capsys) == {}

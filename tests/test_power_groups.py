@@ -129,3 +129,25 @@ def test_committed_groups_match_the_netlists(tmp_path):
                               "--out", str(tmp_path)]) == 0
     for name in ("losses_save.sp", "losses_let.sp"):
         assert (tmp_path / name).read_text() == (root / "benches" / name).read_text(), f"make losses: {name} is stale"
+
+
+def placed_on(tmp_path, board):
+    (tmp_path / "board.sp").write_text(board)
+    return power_groups.main(["--ip", str(CASE), "--board", str(tmp_path / "board.sp"), "--out", str(tmp_path)])
+
+
+def test_board_may_place_the_ip_once_for_each_agnd(tmp_path):
+    single = (CASE / "board.sp").read_text()
+    assert placed_on(tmp_path, single) == 0
+    let = (tmp_path / "losses_let.sp").read_text()
+    both = ".if (agnd_wire > 0.5)\nXdut PVIN PGND AVIN AGND SW peak_window\n.else\n" \
+           "Xdut PVIN PGND AVIN 0 SW peak_window\n.endif\n"
+    assert placed_on(tmp_path, both) == 0
+    assert (tmp_path / "losses_let.sp").read_text() == let
+
+
+@pytest.mark.parametrize("board", ["* no placement\n",
+                                   "Xdut PVIN PGND AVIN 0 SW peak_window\nXdut PVIN PGND AVIN 0 SW2 peak_window\n",
+                                   "Xdut PVIN PGND AVIN 0 SW other_top\n"])
+def test_board_that_places_the_ip_otherwise_fails(tmp_path, board):
+    assert placed_on(tmp_path, board) == 1
