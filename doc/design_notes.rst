@@ -1171,7 +1171,8 @@ Current pump not ready after enable
 
 The product wakes straight into full load, so a load step can come as soon as the output is within
 2% of its setting after EN. Figures here come from the wake bench and from the pump's bench from
-EN (``current_pump_wake_bench``), in runs Z1 to Z6 of the README.
+EN (``current_pump_wake_bench``), in runs Z1 to Z7 of the README. The fault stands: the replica
+described below mended it, and was withdrawn for the reason given last.
 
 Gate capacitors charged by the 20 uA legs
    The pump's mirror gates sit on 94 pF (VBN) and 135 pF (VBP), which hold them while the drain
@@ -1182,16 +1183,18 @@ Gate capacitors charged by the 20 uA legs
    Z1, step 1004 ns after EN) the pumps traded pulses through the whole 200 mA plateau: ripple
    44.3 mV and 3 enable pulses in its last 400 ns, against 25 mV and none.
 
-   A replica of the two bias legs now runs at 20 times (VBN) and 40 times (VBP) their current, into
-   diodes 20 and 40 times wider, so it sets the same gate voltages at the same current density. For
-   the first 1.3 us (tt) to 2.2 us (ss_cold) after EN it is switched onto VBN and VBP. A timer
-   (1.4 pF charged by about 2 uA from a VBN mirror) ends it, and its three thresholds open the VBP
-   switch first, the VBN switch next, and stop the replica's current last, so that neither gate is
-   left on a replica node that is collapsing. The source and sink now deliver 95.5 to 98.5% of
-   their current 1 us after EN at every corner (run Z3). In the wake bench at tt (run Z2) the step
-   came 1014 ns after EN and gave 22.6 / 23.9 mV, recovery in 316 / 68 ns, ripple 19.1 mV and no
-   pump pulse in the last 400 ns of the plateau. The source fired once, for 17 ns, and the loop
-   then carried the output about 16 mV above its setting, from which it decays over the plateau.
+   Commit c72782a added a replica of the two bias legs at 20 times (VBN) and 40 times (VBP) their
+   current, into diodes 20 and 40 times wider, so that it set the same gate voltages at the same
+   current density. For the first 1.3 us (tt) to 2.2 us (ss_cold) after EN it was switched onto VBN
+   and VBP. A timer (1.4 pF charged by about 2 uA from a VBN mirror) ended it, and its three
+   thresholds opened the VBP switch first, the VBN switch next, and stopped the replica's current
+   last, so that neither gate was left on a replica node that is collapsing. The source and sink
+   then delivered 95.5 to 98.5% of their current 1 us after EN at every corner (run Z3). In the wake
+   bench at tt (run Z2) the step came 1014 ns after EN and gave 22.6 / 23.9 mV, recovery in 316 / 68
+   ns, ripple 19.1 mV and no pump pulse in the last 400 ns of the plateau, and the clean-clone CI
+   run (Z7) met every wake row at every corner: 17.0 to 40.3 mV, recovery within 317 ns, ripple 13.5
+   to 19.0 mV and no pump pulse. The source fired once, for 17 ns, and the loop then carried the
+   output about 16 mV above its setting, from which it decayed over the plateau.
 
 First replica: legs switched in and out at their diodes
    The first cut switched a second leg and a second diode, 20 times wider, onto VBN and VBP and cut
@@ -1216,3 +1219,17 @@ Wake trigger on the start-up's first pass
    The first wake deck stepped as soon as the output first came within 2%, which during start-up is
    the fast rise on its way to a 1.31 V overshoot, 400 ns after EN. The step now waits until the
    output has stayed within the band for 50 ns.
+
+Replica withdrawn: regulating benches without an operating point
+   In the clean-clone CI run of commit c72782a (run Z7) five regulating runs found no operating
+   point: load_fall at tt and ff_cold at both phases, and steady_150 at ff_cold and 1.2 V. With the
+   pump before the replica, the same 24 regulating decks of that run all converge, 22 of them
+   without gmin stepping. With the replica, the direct solution from the saved point fails in
+   most of them, and which ones then also fail gmin and source stepping changes with every variant
+   tried: node sets or .ic on the replica's nine nodes (3 or 4 of 24 failed), pull-downs that hold
+   the replica's nodes at their rails once it is off (3 of 24), the feed-forward's stale saved
+   far nodes set to FB, itl1, gmin, rshunt and noopiter (3 to 10 of 24), and a saved point taken
+   afresh from a converged run. Since every regulating bench starts from an operating point, the
+   replica is withdrawn until those benches start robustly, and the wake and pump ready rows stand
+   in the open items with the figures of the pump without it.
+

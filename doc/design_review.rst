@@ -349,5 +349,5 @@ that is not built yet, and the part stands in signoff/pending.
      - A step soon after EN met the pump's gates charging from 20 uA legs; the pumps then traded
        pulses.
      - serious
-     - Here: a 20 to 40 times replica holds them for 1.3 to 2.2 us.
-     - wake and pump ready rows (here).
+     - To come: a replica mended it but broke the regulating benches' operating points.
+     - wake and pump ready rows (here, open).

@@ -18,12 +18,12 @@ both pumps off, holds the soft-start tracking and the compensator at reset, and 
 logic whenever no clock edge has come for about 50 ns, and until the bias is ready.
 
 The current pump mirrors 20 uA bias legs 7500 times, and its mirror gates sit on 94 pF and 135 pF
-so that the drain switches do not kick them. Those legs alone would take microseconds to charge
-the gates after EN, so for the first 1.3 to 2.2 us a replica of both legs at 20 and 40 times their
-current holds the gates at their final voltages, and the pump delivers 95 to 99% of its current
-1 us after EN at every corner. The wake bench checks the whole sequence: the converter starts from
-rest with AGND on a 1 nH bondwire, the load steps from 20 to 200 mA once the output has stayed
-within 2% of its setting for 50 ns, and steps back 700 ns later.
+so that the drain switches do not kick them. After EN those legs alone charge the gates, so for
+microseconds the pump delivers almost nothing, and a load step soon after EN sets the pumps trading
+pulses (`signoff/pending`, wake and pump ready rows). The wake bench shows it: the converter starts
+from rest with AGND on a 1 nH bondwire, the load steps from 20 to 200 mA once the output has stayed
+within 2% of its setting for 50 ns, and steps back 700 ns later. A start-up replica that mends it
+was built and withdrawn (design notes, "Replica withdrawn").
 
 The power stage has an sg13_hv NMOS high side in an isolated p-well on a boot rail: dead_time_driver
 (PWM latch, blanking, start flag and the low side released by the SW edge, 61 devices), boot_driver
@@ -89,11 +89,11 @@ reason in `signoff/pending`.
 | Drift across the steady window, 1.0 / 1.2 V | ±2 mV (project) | 0.67 / 0.88 mV | 0.98 / 1.08 mV | 0.57 / 0.66 mV | 0.56 / 0.69 mV |
 | Efficiency at 150 mA, 1.0 / 1.2 V | at least 65% at 1.2 V (72% stretch) | 58.9 / 62.0%, unmet | 60.1 / 63.0%, unmet | 63.8 / 66.8% | 53.7 / 57.2%, unmet |
 | Controller current from AVIN | at most 2 mA, at tt | 1.99 mA | | | |
-| Power-down current at 85 C, clock stopped / running | at most 2 uA | 0.638 / 0.638 uA (2) | 0.425 / 0.425 uA | 0.425 / 0.425 uA | 1.576 / 1.577 uA |
-| Wake from rest, peak deviation, 20 to 200 mA / back (5) | at most 50 mV | 22.6 / 23.9 mV | 17.0 / 17.7 mV | 23.8 / 23.0 mV | 40.3 / 23.0 mV |
-| Wake, recovery to 12 mV, rise / fall | at most 800 ns | 316 / 68 ns | 309 / 139 ns | 307 / 68 ns | 161 / 46 ns |
-| Wake, ripple and pump pulses over the plateau's last 400 ns | at most 25 mV, none | 19.1 mV, none | 18.3 mV, none | 18.1 mV, none | 13.5 mV, none |
-| Pump current 1 us after EN against the settled pump, source / sink (6) | at least 90% (project) | 98.5 / 98.2% | 98.1 / 98.3% | 98.0 / 97.5% | 97.7 / 95.5% |
+| Power-down current at 85 C, clock stopped / running | at most 2 uA | 0.614 / 0.614 uA (2) | 0.425 / 0.425 uA | 0.425 / 0.425 uA | 1.576 / 1.577 uA |
+| Wake from rest, peak deviation, 20 to 200 mA / back (5) | at most 50 mV | 29.9 / 29.2 mV | | | |
+| Wake, recovery to 12 mV, rise / fall | at most 800 ns | 418 / 67 ns | | | |
+| Wake, ripple and pump pulses over the plateau's last 400 ns | at most 25 mV, none | 44.3 mV, 3 pulses, unmet | | | |
+| Pump current 1 us after EN against the settled pump, source / sink (6) | at least 90% (project) | 0.0002 / 0.007%, unmet | 0.0002 / 0.006%, unmet | 0.002 / 0%, unmet | 0.001 / 1.3%, unmet |
 | Bias start-up | at most 200 ns | within the row, 64.6 ns at the worst corner | | | |
 | Reset test in Icarus | 0 unknown outputs | 0 | | | |
 | Ripple, pump pulses at 200 mA, start-up, loop | | by hand at tt, below (3) | | | |
@@ -101,15 +101,15 @@ reason in `signoff/pending`.
 
 1. From run V, load_fall at ss_cold on the final start rule, since in run U that run found no
    operating point.
-2. The other corners from run W2, before the pump's start-up replica; tt from run Z4 with it
-   (0.614 uA without it).
+2. From run W2. In run U power_down found no operating point at tt after the feed-forward's new
+   topology; the final commit gives FB and the feed-forward's far nodes node sets in power_down.
 3. steady_200 (with mismatch), startup, startup_prebias and loop_gain are not run in CI, because at
    about 0.6 s of CPU per simulated ns the whole set does not fit CI's time. They run by hand
    through `sim/by_hand.toml`.
 4. Not built yet; see `signoff/pending`.
-5. tt from run Z2, on the pump before its replica got the power-down cut-off; the other corners
-   from run Z6 on the committed netlists. Without mismatch.
-6. From run Z3, the pump's bench from EN.
+5. By hand at tt (run Z1), without mismatch; not run in CI, like the other long converter runs.
+6. From run Z3, the pump's bench from EN; 0% stands for a sink current that is still slightly
+   negative at ss_cold.
 
 Each step is now one droop and a short recovery. On the rising step at tt (phase 0) the first droop
 of the cycle-averaged output is 18.6 mV, 18 ns after the step, the source pump fires for 10 ns, and
@@ -126,11 +126,8 @@ of 290.6 mW in, filter 22.1 mW, high side 18.4 mW and low side 12.8 mW in their 
 292.2 mW (+0.54%). The drivers are counted by what they draw from their rail, because the charge lost
 in the gate resistance of the devices they drive shows in no device current.
 
-In the wake runs the step came 874 (ff_cold) to 1394 ns (ss_cold) after EN, while the output was
-still settling from the start-up's overshoot. At ff_cold the output was still above the window just
-before the step, so pump_control had not yet armed, and the loop alone took the step (40.3 mV). The
-VDDL-side nets rose up to 191 mV above VDDL during that run (118 mV at ss_cold), against the
-150 mV that the load steps' vddl_overshoot rows allow; the wake has no such row.
+In the wake run at tt (run Z1) the step came 1004 ns after EN. The pumps then traded pulses
+through the whole 200 mA plateau, which the specification's ripple and pump rows forbid.
 
 The power-down figures come from a real operating point of the disabled converter. Its boot rail is
 tied to PVIN by a small PMOS gated by HG, and at the ss corners the bench gives every node 10 Gohm
@@ -142,7 +139,7 @@ The benches that CI does not run yet, by hand at tt (run X, and Y for ss_hot):
 | Bench | Result |
 |---|---|
 | loop_gain, 150 mA, 1.2 V | crossover 9.58 MHz, phase margin 85.5 degrees (at least 6 MHz and 45 degrees) |
-| steady_200, nominal and 8 mismatch samples | ripple 12.3 mV nominal, 11.9 to 16.7 mV in 7 samples (at most 25 mV); no pump pulse; drift 0.79 mV nominal; sample 4 found no operating point; from a settled start, the wake rows above hold a step soon after EN |
+| steady_200, nominal and 8 mismatch samples | ripple 12.3 mV nominal, 11.9 to 16.7 mV in 7 samples (at most 25 mV); no pump pulse; drift 0.79 mV nominal; sample 4 found no operating point; pump settled at the start, fails after a step soon after EN |
 | startup, 20 mA, 1.2 / 1.0 V | 1030.6 ns at 1.2 V (at most 2000 ns); at 1.0 V no operating point (1130 ns on commit fe6828b) |
 | startup at ss_hot, 1.2 V (run Y) | 1132 ns, and the stage switches on its first request, about 307 ns after EN |
 | load_rise, phase 2.5 / 7.5 ns | 22.4 / 27.4 mV, second excursion 0.105 / 0.101 of the first droop |
@@ -218,20 +215,20 @@ Runs:
 - F: `signoff sim signoff/peak_window.toml window_comparator_bench window_adc_bench --corner tt`
   on commit 236c652 (unchanged blocks).
 - M2: `make modes` at tt on commit a1dce35's converter, 2026-12-23.
-- Z1: `ngspice -b benches/wake.sp` at tt, by hand in a work tree of commit 695f1b5 (the pump before
-  its start-up replica) with the wake deck and board of the commit that adds the replica,
-  2026-12-24.
-- Z2: the same on the pump with its replica, before the replica's leg got its power-down cut-off
-  and 40 um switches, 2026-12-24.
+- Z1: `ngspice -b benches/wake.sp` at tt, by hand in a work tree of commit 695f1b5 with the wake
+  deck and board of commit c72782a, 2026-12-24. The pump is the committed one.
+- Z2: the same on commit c72782a's pump with its start-up replica, before the replica's leg got its
+  power-down cut-off and 40 um switches, 2026-12-24.
 - Z3: `benches/blocks/current_pump_wake.sp` by hand with ngspice at tt, ss_hot, ss_cold and ff_cold
-  (a copy of the deck for each corner, with that corner's models, supply and temperature), on
-  commit 695f1b5's pump and on the committed one, 2026-12-24.
+  (a copy of the deck for each corner, with that corner's models, supply and temperature), on the
+  committed pump and on commit c72782a's, 2026-12-24.
 - Z4: `signoff sim signoff/peak_window.toml power_down current_pump_bench current_pump_wake_bench
-  --corner tt` on the committed netlists, and power_down at tt on commit 695f1b5's (0.614 uA),
-  2026-12-25.
-- Z5: `make speed` in both work trees at once, beside three other converter runs, 2026-12-25.
-- Z6: `signoff sim signoff/peak_window.toml wake --corner ss_hot,ss_cold,ff_cold` on the committed
-  netlists, 2026-12-25.
+  --corner tt` on commit c72782a's netlists, 2026-12-25.
+- Z6: `signoff sim signoff/peak_window.toml wake --corner ss_hot,ss_cold,ff_cold` on commit
+  c72782a's netlists, 2026-12-25.
+- Z7: the clean-clone CI run of commit c72782a (`bash .ci/run` with an empty HOME and CI=true,
+  00:47 to 01:54 on 2026-12-25), and its regulating runs' operating points retried with the
+  variants named in the design notes.
 
 ## Getting started
 
@@ -288,12 +285,9 @@ A converter run costs its device count times its time points times its Newton it
 device is evaluated at every iteration. `make speed` runs 200 ns of steady_150 at tt and prints
 ngspice's own CPU time per simulated ns: 0.577 s on 2026-12-24 with the repaired stage and gear at
 reltol 2e-3, with other runs on the 8-core machine, against the 0.3 s that the run-cost budget asks
-(`run_cost` in `signoff/pending`). The pump's start-up replica adds 17 devices, and with both
-netlists run at once, beside three other converter runs, make speed gave 0.925 s against 0.903 s
-before it, at the same 15,589 time points and 54,215 iterations (run Z5). Counted from the
-netlists, the IP has 486 kit devices below peak_window (controller 290, dead_time_driver 61,
-boot_driver 58, current_pump 50, power_switches 23) against the plan's 350. The CPU time of each
-converter bench at tt in run S, with eight runs on the machine:
+(`run_cost` in `signoff/pending`). Counted from the netlists, the IP has 469 kit devices below
+peak_window (controller 290, dead_time_driver 61, boot_driver 58, power_switches 23) against the
+plan's 350. The CPU time of each converter bench at tt in run S, with eight runs on the machine:
 
 | Bench | Simulated | CPU at tt |
 |---|---|---|
@@ -301,7 +295,7 @@ converter bench at tt in run S, with eight runs on the machine:
 | load_fall, each phase | 1.25 us | 848 s |
 | steady_150, each setting | 0.35 us | 213 s |
 | power_down, both runs | 2 x 0.3 us | about 9 minutes of wall time at tt |
-| wake (run Z2, beside other runs) | 2.53 us | 2023 s |
+| wake (run Z1, beside other runs) | 2.52 us | 1983 s |
 
 The whole CI run's wall time is printed at its end by `.ci/run` (`CI wall time`) when the
 sign-off passes or is open. Run S, the same sign-off without the unit tests, took 37 minutes of wall
