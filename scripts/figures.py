@@ -587,7 +587,7 @@ def until(waves, stop):
     time, = need(waves, "time")
     keep = time <= stop + 1e-15
     if stop - time[keep][-1] > PERIOD / 10:
-        raise BadInput(f"the run ends at {1e9 * time[-1]:.1f} ns, before {1e9 * stop:.1f} ns")
+        raise BadInput(f"the run ends at {1e9 * time[keep][-1]:.1f} ns, before {1e9 * stop:.1f} ns")
     kept = {name: values[keep] for name, values in waves.items()}
     check_supplies(kept)
     return kept
@@ -633,23 +633,12 @@ def wake_start(waves, setting, rise):
     return {"step_after_en_ns": 1e9 * (rise - WAKE_ENABLE), "in_band_ns": 1e9 * stay}
 
 
-def wake_parts(waves, setting):
-    """The wake bench's figures, each from the run up to the end of its second step."""
-    try:
-        rise, fall = wake_steps(waves)
-        kept = until(waves, fall + WAKE_HOLD)
-    except BadInput as error:
-        problem = error
-
-        def failed():
-            raise problem
-        return [failed]
-    end = stop_of(kept)
-    return [lambda: run_sound(kept),
-            lambda: wake_response(kept, rise, fall, end),
-            lambda: wake_plateau(kept, fall),
-            lambda: wake_start(kept, setting, rise),
-            lambda: stress(kept, PERIOD, end), lambda: vddl_side(kept, PERIOD, end)]
+def wake_bench(waves, setting, rise, fall):
+    """The wake bench's own figures, from the run cut at the end of its second step."""
+    end = stop_of(waves)
+    return [lambda: wake_response(waves, rise, fall, end),
+            lambda: wake_plateau(waves, fall),
+            lambda: wake_start(waves, setting, rise)]
 
 
 # benches
@@ -701,8 +690,18 @@ def bench_parts(bench, waves, setting, phase):
     stress and VDDL-side figures from its second cycle on.
     """
     if bench == "wake":
-        return wake_parts(waves, setting)
-    if bench in ("steady_150", "steady_200"):
+        # every figure, the common ones too, comes from the run up to the end of its second step
+        try:
+            rise, fall = wake_steps(waves)
+            waves = until(waves, fall + WAKE_HOLD)
+        except BadInput as error:
+            problem = error
+
+            def failed():
+                raise problem
+            return [failed]
+        parts = wake_bench(waves, setting, rise, fall)
+    elif bench in ("steady_150", "steady_200"):
         parts = steady_bench(waves, setting, count_pumps=bench == "steady_200")
     elif bench in ("load_rise", "load_fall"):
         parts = step_bench(waves, setting, bench[len("load_"):], phase)
