@@ -299,9 +299,10 @@ plan's 350. The CPU time of each converter bench at tt in run S, with eight runs
 
 The whole CI run's wall time is printed at its end by `.ci/run` (`CI wall time`) when the
 sign-off passes or is open. Run S, the same sign-off without the unit tests, took 37 minutes of wall
-time on the 8-core machine, and run U 34 minutes. The clean-clone CI run of commit be78ec0 on
-2026-12-24 (`bash .ci/run` with an empty HOME and CI=true, 09:25 to 10:16) ended SIGNOFF FAIL
-with 51 of 85 items passed. It failed only because one line of `signoff/pending` was malformed:
-power_down_clock_running's key ran into its reason. The next commit mends that line. Every other
-item that failed stands in the list, and no row in the list is met. No converter run timed out or
-stopped. The CI run has not been repeated on the mended list.
+time on the 8-core machine, and run U 34 minutes. The clean-clone CI run of commit d9f15da on
+2026-12-25 (`bash .ci/run` with an empty HOME and CI=true, 02:32 to 03:15) ended SIGNOFF OPEN with
+53 of 92 items passed, every failing item in `signoff/pending`, and a CI wall time of 2557 s. No
+converter run timed out or stopped. With the wake bench in CI (run Z7, commit c72782a) the sign-off
+alone took 3977 s. The commit after d9f15da changes only how figures.py groups the wake's figures
+(the same 24 figures from the same waveforms) and one row's description, and CI has not been run
+on it.
