@@ -304,6 +304,5 @@ time on the 8-core machine, and run U 34 minutes. The clean-clone CI run of comm
 53 of 92 items passed, every failing item in `signoff/pending`, and a CI wall time of 2557 s. No
 converter run timed out or stopped. With the wake bench in CI (run Z7, commit c72782a) the sign-off
 alone took 3977 s. The commit after d9f15da changes only how figures.py groups the wake's figures
-(the same 24 figures from the ff_cold wake waveforms of run Z6, compared before and after) and one
-row's description, and CI has not been run
-on it.
+(the same 24 figures from the ff_cold wake waveforms of run Z6, compared before and after) and
+one row's description, and CI has not been run on it.
