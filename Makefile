@@ -76,7 +76,9 @@ speed: logic
 # one from scratch. This saves the one that the last make speed found (1.2 V) and that of
 # benches/point_1v0.sp (1.0 V), each without the nodes that operating_point.sp sets itself, one line
 # a node, so that a node that has gone away costs one short warning. Each run starts from the point
-# saved before, so make guess follows a change of the netlist only if it is small.
+# saved before, so make guess follows a change of the netlist only if it is small. Both points also
+# give benches/rail_state.sp: the nodes of the IP at the same rail in both, which the benches hold
+# there through the operating point (scripts/rail_state.py).
 HELD = vout|out_esr|xdut\.ng|xdut\.xdriver\.flag|xdut\.xcontroller\.(eao|ramp|xcompensator\.r2|xramp\.floor)
 SAVE_POINT = awk '/Initial Transient Solution/ {on = 1; next} \
 	on && NF == 2 && $$2 ~ /^-?[0-9]/ && $$1 !~ /\#|vmeas/ && $$1 !~ /^($(HELD))$$/ {print ".nodeset v(" $$1 ")=" $$2; n++} \
@@ -88,6 +90,8 @@ guess: build/speed/speed.log build/point_1v0/point.log
 	  $(SAVE_POINT) build/speed/speed.log; } > benches/guess.sp
 	@{ echo "* operating point of steady_150 at tt and 1.0 V, saved by make guess"; \
 	  $(SAVE_POINT) build/point_1v0/point.log; } > benches/guess_1v0.sp
+	$(PYTHON) scripts/rail_state.py --vdd 3.3 --vddl 1.2 --skip '$(HELD)' $^ > build/rail_state.sp
+	@mv build/rail_state.sp benches/rail_state.sp
 
 build/point_1v0/point.log: logic
 	@mkdir -p build/point_1v0

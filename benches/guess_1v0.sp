@@ -56,7 +56,7 @@
 .nodeset v(xdut.xcontroller.xup_snk.qb)=3.2998
 .nodeset v(xdut.xcontroller.xup_snk.q)=1.88653e-10
 .nodeset v(xdut.snk_en_h)=7.72309e-10
-.nodeset v(xdut.xcontroller.xbias.enb)=9.70007e-10
+.nodeset v(xdut.xcontroller.xbias.enb)=9.70014e-10
 .nodeset v(xdut.xcontroller.xbias.pb)=2.05139
 .nodeset v(xdut.xcontroller.xbias.nb)=0.923662
 .nodeset v(xdut.xcontroller.xbias.su)=0.0551342
@@ -67,7 +67,7 @@
 .nodeset v(xdut.xcontroller.ib_pwm)=2.24432
 .nodeset v(xdut.xcontroller.ib_win_a)=2.24431
 .nodeset v(xdut.xcontroller.ib_win_b)=2.24431
-.nodeset v(xdut.ib_pump)=2.24432
+.nodeset v(xdut.ib_pump)=2.24431
 .nodeset v(xdut.xcontroller.ib_ramp)=2.24432
 .nodeset v(xdut.xcontroller.xbias.g1)=3.2998
 .nodeset v(xdut.xcontroller.xbias.g2)=3.2998
@@ -79,7 +79,7 @@
 .nodeset v(xdut.bias_ok)=3.29981
 .nodeset v(xdut.xcontroller.xclock_monitor.ckd)=3.29981
 .nodeset v(xdut.xcontroller.xclock_monitor.timer)=6.6288e-16
-.nodeset v(xdut.xcontroller.xclock_monitor.rs)=-2.56592e-19
+.nodeset v(xdut.xcontroller.xclock_monitor.rs)=-2.5659e-19
 .nodeset v(xdut.xcontroller.xclock_monitor.xrt.dt)=0
 .nodeset v(xdut.xcontroller.xclock_monitor.xct.1)=6.6288e-16
 .nodeset v(xdut.clk_ok)=3.29979
@@ -120,7 +120,7 @@
 .nodeset v(xdut.xcontroller.xwindow.vlo)=0.49147
 .nodeset v(xdut.xcontroller.xwindow.xladder.xchi.1)=0.508139
 .nodeset v(xdut.xcontroller.xwindow.xladder.xclo.1)=0.49147
-.nodeset v(xdut.xcontroller.xwindow.xabove.enb)=5.56487e-10
+.nodeset v(xdut.xcontroller.xwindow.xabove.enb)=5.56493e-10
 .nodeset v(xdut.xcontroller.xwindow.xabove.out1)=0.145478
 .nodeset v(xdut.xcontroller.xwindow.xabove.tail1)=1.77404
 .nodeset v(xdut.xcontroller.xwindow.xabove.tail3)=2.98476
@@ -142,7 +142,7 @@
 .nodeset v(xdut.xcontroller.xwindow.xabove.d1)=1.95115
 .nodeset v(xdut.xcontroller.xwindow.xabove.o2)=3.2998
 .nodeset v(xdut.xcontroller.above_h)=8.16915e-10
-.nodeset v(xdut.xcontroller.xwindow.xbelow.enb)=5.56487e-10
+.nodeset v(xdut.xcontroller.xwindow.xbelow.enb)=5.56493e-10
 .nodeset v(xdut.xcontroller.xwindow.xbelow.out1)=0.136497
 .nodeset v(xdut.xcontroller.xwindow.xbelow.tail1)=1.76776
 .nodeset v(xdut.xcontroller.xwindow.xbelow.tail3)=2.98324
@@ -190,33 +190,33 @@
 .nodeset v(xdut.xcontroller.xlogic.snk_a)=0
 .nodeset v(xdut.xcontroller.xlogic.xbuf_src.net1)=1.2
 .nodeset v(xdut.xcontroller.xlogic.xbuf_snk.net1)=1.2
-.nodeset v(xdut.xcontroller.xsoft_start.run_b)=1.91565e-09
-.nodeset v(xdut.xcontroller.xsoft_start.mid)=9.57826e-10
+.nodeset v(xdut.xcontroller.xsoft_start.run_b)=1.91566e-09
+.nodeset v(xdut.xcontroller.xsoft_start.mid)=9.57829e-10
 .nodeset v(xdut.xcontroller.xsoft_start.run)=3.29981
 .nodeset v(xdut.xcontroller.xsoft_start.ramp)=0.499793
 .nodeset v(xdut.xcontroller.xsoft_start.xrss.dt)=0
 .nodeset v(xdut.xcontroller.vref)=0.499793
 .nodeset v(xdut.xcontroller.xsoft_start.xcss.1)=0.499793
-.nodeset v(xdut.xcontroller.xerror_amp.enb)=4.78906e-10
+.nodeset v(xdut.xcontroller.xerror_amp.enb)=4.78907e-10
 .nodeset v(xdut.xcontroller.xerror_amp.vbpc)=1.69184
 .nodeset v(xdut.xcontroller.xerror_amp.vbn)=0.983623
 .nodeset v(xdut.xcontroller.xerror_amp.vbnc)=1.29611
 .nodeset v(xdut.xcontroller.xerror_amp.tail)=1.27348
-.nodeset v(xdut.xcontroller.xerror_amp.fold1)=0.436725
-.nodeset v(xdut.xcontroller.xerror_amp.fold2)=0.418532
-.nodeset v(xdut.xcontroller.fb)=0.499993
-.nodeset v(xdut.xcontroller.xerror_amp.mir)=2.23021
-.nodeset v(xdut.xcontroller.xerror_amp.src1)=2.81936
-.nodeset v(xdut.xcontroller.xerror_amp.src2)=2.81334
+.nodeset v(xdut.xcontroller.xerror_amp.fold1)=0.436713
+.nodeset v(xdut.xcontroller.xerror_amp.fold2)=0.418544
+.nodeset v(xdut.xcontroller.fb)=0.499985
+.nodeset v(xdut.xcontroller.xerror_amp.mir)=2.23017
+.nodeset v(xdut.xcontroller.xerror_amp.src1)=2.81938
+.nodeset v(xdut.xcontroller.xerror_amp.src2)=2.81336
 .nodeset v(xdut.xcontroller.xcompensator.xr1.dt)=0
 .nodeset v(xdut.xcontroller.xcompensator.xrb.dt)=0
-.nodeset v(xdut.xcontroller.xcompensator.r3)=0.999993
+.nodeset v(xdut.xcontroller.xcompensator.r3)=0.999994
 .nodeset v(xdut.xcontroller.xcompensator.xr3.dt)=0
-.nodeset v(xdut.xcontroller.xcompensator.xc3.1)=0.999993
+.nodeset v(xdut.xcontroller.xcompensator.xc3.1)=0.999994
 .nodeset v(xdut.xcontroller.xcompensator.xr2.dt)=0
-.nodeset v(xdut.xcontroller.xcompensator.xc1.1)=1.16875
-.nodeset v(xdut.xcontroller.xcompensator.xc2.1)=1.16375
-.nodeset v(xdut.xcontroller.xramp.enb)=4.7892e-10
+.nodeset v(xdut.xcontroller.xcompensator.xc1.1)=1.16901
+.nodeset v(xdut.xcontroller.xcompensator.xc2.1)=1.16373
+.nodeset v(xdut.xcontroller.xramp.enb)=4.78924e-10
 .nodeset v(xdut.xcontroller.xramp.pref)=2.27571
 .nodeset v(xdut.xcontroller.xramp.nb)=0.895015
 .nodeset v(xdut.xcontroller.xramp.gate)=2.77787
@@ -228,8 +228,8 @@
 .nodeset v(xdut.xcontroller.xramp.oa)=2.3978
 .nodeset v(xdut.xcontroller.xramp.follow)=1.65621
 .nodeset v(xdut.xcontroller.xramp.xrv.dt)=0
-.nodeset v(xdut.xcontroller.xramp.xcr.1)=1.6606
-.nodeset v(xdut.xcontroller.xramp.xcf.1)=0.862
+.nodeset v(xdut.xcontroller.xramp.xcr.1)=1.65631
+.nodeset v(xdut.xcontroller.xramp.xcf.1)=0.861955
 .nodeset v(xdut.xcontroller.xramp.pulse)=7.28222e-10
 .nodeset v(xdut.xcontroller.xramp.d1)=3.2998
 .nodeset v(xdut.xcontroller.xramp.g1)=1.94398e-10
@@ -241,18 +241,20 @@
 .nodeset v(xdut.xcontroller.xramp.pulse_b)=3.29981
 .nodeset v(xdut.xcontroller.xramp.na1)=3.75902e-10
 .nodeset v(xdut.xcontroller.xramp.na2)=1.87951e-10
-.nodeset v(xdut.xcontroller.xpwm.enb)=4.78921e-10
-.nodeset v(xdut.xcontroller.xpwm.a)=0.0118659
-.nodeset v(xdut.xcontroller.xpwm.b)=1.08974
+.nodeset v(xdut.xcontroller.xpwm.enb)=4.78924e-10
+.nodeset v(xdut.xcontroller.xpwm.a)=0.0125405
+.nodeset v(xdut.xcontroller.xpwm.b)=1.0893
 .nodeset v(xdut.xcontroller.xpwm.single)=3.29981
-.nodeset v(xdut.xcontroller.xpwm.tail)=2.30843
-.nodeset v(xdut.xcontroller.xpwm.pm)=2.02821
+.nodeset v(xdut.xcontroller.xpwm.tail)=2.3079
+.nodeset v(xdut.xcontroller.xpwm.pm)=2.02876
 .nodeset v(xdut.xcontroller.xpwm.sb)=8.11418e-10
 .nodeset v(xdut.pwm)=3.29981
-.nodeset v(xdut.xcontroller.xfeedforward.fs)=5.91145e-09
+.nodeset v(xdut.xcontroller.xfeedforward.fs)=0.499945
 .nodeset v(xdut.xcontroller.xfeedforward.xrs.dt)=0
-.nodeset v(xdut.xcontroller.xfeedforward.fk)=0.999677
+.nodeset v(xdut.xcontroller.xfeedforward.xcs.1)=0.499945
+.nodeset v(xdut.xcontroller.xfeedforward.fk)=0.499925
 .nodeset v(xdut.xcontroller.xfeedforward.xrk.dt)=0
+.nodeset v(xdut.xcontroller.xfeedforward.xck.1)=0.499925
 .nodeset v(xdut.xdriver.ckds)=3.2998
 .nodeset v(xdut.xdriver.xcdl.1)=3.2998
 .nodeset v(xdut.xdriver.ckd)=9.09543e-10
@@ -303,7 +305,7 @@
 .nodeset v(xdut.xboot.hgl)=3.3
 .nodeset v(xdut.hg)=-0.05
 .nodeset v(xdut.xboot.fb)=3.3
-.nodeset v(xdut.xboot.fx)=8.60489e-05
+.nodeset v(xdut.xboot.fx)=8.60491e-05
 .nodeset v(xdut.xboot.fy)=-0.05
 .nodeset v(xdut.xboot.lleg)=-8.80275e-20
 .nodeset v(xdut.xboot.n)=0
@@ -316,6 +318,15 @@
 .nodeset v(xdut.xswitches.xrd.dt)=0
 .nodeset v(xdut.xpump.vbn)=1.0574
 .nodeset v(xdut.xpump.vbp)=1.86886
+.nodeset v(xdut.xpump.f1)=3.29981
+.nodeset v(xdut.xpump.f2)=3.29981
+.nodeset v(xdut.xpump.enb)=9.70015e-10
+.nodeset v(xdut.xpump.vbnf)=0.026868
+.nodeset v(xdut.xpump.tbb)=3.29981
+.nodeset v(xdut.xpump.vbpf)=3.01482
+.nodeset v(xdut.xpump.tb)=2.56093e-08
+.nodeset v(xdut.xpump.tba)=3.29981
+.nodeset v(xdut.xpump.xct.1)=2.56093e-08
 .nodeset v(xdut.xpump.xcbn.1)=1.0574
 .nodeset v(xdut.xpump.xcbp.1)=3.29997
 .nodeset v(xdut.xpump.pd)=3.29997
@@ -324,9 +335,9 @@
 .nodeset v(xdut.xpump.nd)=-0.0010568
 .nodeset v(xdut.xpump.gk)=-0.0010568
 .nodeset v(xdut.xpump.srcn)=3.29981
-.nodeset v(xdut.xpump.sa1)=2.80173e-11
+.nodeset v(xdut.xpump.sa1)=2.80175e-11
 .nodeset v(xdut.xpump.snkn)=3.29981
-.nodeset v(xdut.xpump.ka1)=2.80173e-11
+.nodeset v(xdut.xpump.ka1)=2.80175e-11
 .nodeset v(xdut.xpump.s1)=-0.0010568
 .nodeset v(xdut.xpump.s2)=3.29997
 .nodeset v(xdut.xpump.s3)=-0.0010568
@@ -338,10 +349,14 @@
 .nodeset v(xdut.xvddl_decap.xc.1)=1.2
 .nodeset v(xdut.xvddl_decap.mid)=0
 .nodeset v(xdut.xvddl_decap.xr.dt)=0
-.nodeset v(lout_in)=1.05813
-.nodeset v(out_wire)=1.05813
+.nodeset v(lout_in)=1.06166
+.nodeset v(out_wire)=1.06166
 .nodeset v(pump_wire)=0.999985
 .nodeset v(load_return)=0
 .nodeset v(vsense)=0.999995
 .nodeset v(inject1)=0.999995
 .nodeset v(inject2)=0.999995
+.nodeset v(inject3)=0.999995
+.nodeset v(inject4)=0.999995
+.nodeset v(inject5)=0.999995
+.nodeset v(inject6)=0.999995

@@ -5,7 +5,7 @@ let p_ls_channel = @n.xdut.xswitches.xmls1.nsg13_hv_nmos[ids]*abs(v(sw) - v(pgnd
 let p_gate_drive = @n.xdut.xdriver.xmpu.nsg13_hv_pmos[ids]*(v(pvin) - v(pgnd)) + @n.xdut.xboot.xmpu.nsg13_hv_pmos[ids]*(v(xdut.boot) - v(sw)) + @n.xdut.xboot.xmpf1.nsg13_hv_pmos[ids]*(v(xdut.boot) - v(sw)) + @n.xdut.xboot.xmpf2.nsg13_hv_pmos[ids]*(v(xdut.boot) - v(sw)) + @n.xdut.xboot.xmkp.nsg13_hv_pmos[ids]*(v(xdut.boot) - v(sw))
 let p_driver = @n.xdut.xdriver.xmtlp.nsg13_hv_pmos[ids]*(v(pvin) - v(pgnd)) + @n.xdut.xdriver.xmtnp.nsg13_hv_pmos[ids]*(v(pvin) - v(pgnd)) + @n.xdut.xdriver.xmdtp.nsg13_hv_pmos[ids]*(v(pvin) - v(pgnd)) + @n.xdut.xdriver.xmtop.nsg13_hv_pmos[ids]*(v(pvin) - v(pgnd)) + @n.xdut.xdriver.xmpgu.nsg13_hv_pmos[ids]*(v(pvin) - v(pgnd)) + @n.xdut.xboot.xmdp.nsg13_hv_pmos[ids]*(v(xdut.boot) - v(sw)) + @n.xdut.xboot.xmmp.nsg13_hv_pmos[ids]*(v(xdut.boot) - v(sw)) + @n.xdut.xboot.xmpcp.nsg13_hv_pmos[ids]*(v(xdut.boot) - v(sw)) + @n.xdut.xboot.xmpap.nsg13_hv_pmos[ids]*(v(xdut.boot) - v(sw)) + @n.xdut.xboot.xmpbp.nsg13_hv_pmos[ids]*(v(xdut.boot) - v(sw)) + @n.xdut.xboot.xmqep.nsg13_hv_pmos[ids]*(v(xdut.boot) - v(sw)) + @n.xdut.xboot.xmdtp.nsg13_hv_pmos[ids]*(v(xdut.boot) - v(sw)) + @n.xdut.xboot.xmgap.nsg13_hv_pmos[ids]*(v(xdut.boot) - v(sw)) + @n.xdut.xboot.xmgbp.nsg13_hv_pmos[ids]*(v(xdut.boot) - v(sw)) + @n.xdut.xboot.xmgcp.nsg13_hv_pmos[ids]*(v(xdut.boot) - v(sw)) + @n.xdut.xboot.xmftp.nsg13_hv_pmos[ids]*(v(xdut.boot) - v(sw)) + @n.xdut.xboot.xmsbp.nsg13_hv_pmos[ids]*(v(xdut.boot) - v(sw)) + @n.xdut.xboot.xmhgp.nsg13_hv_pmos[ids]*(v(xdut.boot) - v(sw)) + @n.xdut.xboot.xmfbp.nsg13_hv_pmos[ids]*(v(xdut.boot) - v(sw)) + @n.xdut.xboot.xmfqp.nsg13_hv_pmos[ids]*(v(xdut.boot) - v(sw)) + @n.xdut.xboot.xmfhp.nsg13_hv_pmos[ids]*(v(xdut.boot) - v(sw)) + @n.xdut.xboot.xmlu.nsg13_hv_pmos[ids]*(v(xdut.boot) - v(sw)) + @n.xdut.xboot.xmn1p.nsg13_hv_pmos[ids]*(v(xdut.boot) - v(sw)) + @n.xdut.xboot.xmn2ap.nsg13_hv_pmos[ids]*(v(xdut.boot) - v(sw)) + @n.xdut.xboot.xmn2bp.nsg13_hv_pmos[ids]*(v(xdut.boot) - v(sw))
 let p_boot_supply = @n.xdut.xboot.xmbp.nsg13_hv_pmos[ids]*abs(v(xdut.boot) - v(pvin)) + @n.xdut.xboot.xmbk.nsg13_hv_pmos[ids]*abs(v(xdut.boot) - v(pvin))
-let p_pump = @n.xdut.xpump.xmb4.nsg13_hv_pmos[ids]*(v(pvin) - v(pgnd)) + @n.xdut.xpump.xmso.nsg13_hv_pmos[ids]*(v(pvin) - v(pgnd)) + @n.xdut.xpump.xms1p.nsg13_hv_pmos[ids]*(v(pvin) - v(pgnd)) + @n.xdut.xpump.xms2p.nsg13_hv_pmos[ids]*(v(pvin) - v(pgnd)) + @n.xdut.xpump.xms3p.nsg13_hv_pmos[ids]*(v(pvin) - v(pgnd)) + @n.xdut.xpump.xms4p.nsg13_hv_pmos[ids]*(v(pvin) - v(pgnd)) + @n.xdut.xpump.xmk1p.nsg13_hv_pmos[ids]*(v(pvin) - v(pgnd)) + @n.xdut.xpump.xmk2p.nsg13_hv_pmos[ids]*(v(pvin) - v(pgnd)) + @n.xdut.xpump.xmk3p.nsg13_hv_pmos[ids]*(v(pvin) - v(pgnd))
+let p_pump = @n.xdut.xpump.xmb4.nsg13_hv_pmos[ids]*(v(pvin) - v(pgnd)) + @n.xdut.xpump.xmf4.nsg13_hv_pmos[ids]*(v(pvin) - v(pgnd)) + @n.xdut.xpump.xmso.nsg13_hv_pmos[ids]*(v(pvin) - v(pgnd)) + @n.xdut.xpump.xms1p.nsg13_hv_pmos[ids]*(v(pvin) - v(pgnd)) + @n.xdut.xpump.xms2p.nsg13_hv_pmos[ids]*(v(pvin) - v(pgnd)) + @n.xdut.xpump.xms3p.nsg13_hv_pmos[ids]*(v(pvin) - v(pgnd)) + @n.xdut.xpump.xms4p.nsg13_hv_pmos[ids]*(v(pvin) - v(pgnd)) + @n.xdut.xpump.xmk1p.nsg13_hv_pmos[ids]*(v(pvin) - v(pgnd)) + @n.xdut.xpump.xmk2p.nsg13_hv_pmos[ids]*(v(pvin) - v(pgnd)) + @n.xdut.xpump.xmk3p.nsg13_hv_pmos[ids]*(v(pvin) - v(pgnd))
 let p_decoupling = @r.xdut.xswitches.xcd.r1[i]*(v(pvin) - v(pgnd))
 let i_hs_sw = (@n.xdut.xswitches.xmhs1.nsg13_hv_nmos[ids] + @n.xdut.xswitches.xmhs2.nsg13_hv_nmos[ids] + @n.xdut.xswitches.xmhs3.nsg13_hv_nmos[ids] + @n.xdut.xswitches.xmhs4.nsg13_hv_nmos[ids] + @n.xdut.xswitches.xmhs5.nsg13_hv_nmos[ids] + @n.xdut.xswitches.xmhs6.nsg13_hv_nmos[ids] + @n.xdut.xswitches.xmhs7.nsg13_hv_nmos[ids] + @n.xdut.xswitches.xmhs8.nsg13_hv_nmos[ids] + @n.xdut.xswitches.xmhs9.nsg13_hv_nmos[ids] + @n.xdut.xswitches.xmhs10.nsg13_hv_nmos[ids])*(2*((v(pvin) - v(sw)) ge 0) - 1)
 let i_ls_sw = -(@n.xdut.xswitches.xmls1.nsg13_hv_nmos[ids] + @n.xdut.xswitches.xmls2.nsg13_hv_nmos[ids] + @n.xdut.xswitches.xmls3.nsg13_hv_nmos[ids] + @n.xdut.xswitches.xmls4.nsg13_hv_nmos[ids] + @n.xdut.xswitches.xmls5.nsg13_hv_nmos[ids] + @n.xdut.xswitches.xmls6.nsg13_hv_nmos[ids] + @n.xdut.xswitches.xmls7.nsg13_hv_nmos[ids] + @n.xdut.xswitches.xmls8.nsg13_hv_nmos[ids] + @n.xdut.xswitches.xmls9.nsg13_hv_nmos[ids] + @n.xdut.xswitches.xmls10.nsg13_hv_nmos[ids])*(2*((v(sw) - v(pgnd)) ge 0) - 1)

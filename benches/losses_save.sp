@@ -13,8 +13,8 @@ save @n.xdut.xswitches.xmhs5.nsg13_hv_nmos[ids] @n.xdut.xswitches.xmhs6.nsg13_hv
 save @n.xdut.xswitches.xmhs9.nsg13_hv_nmos[ids] @n.xdut.xswitches.xmhs10.nsg13_hv_nmos[ids] @n.xdut.xswitches.xmls1.nsg13_hv_nmos[ids] @n.xdut.xswitches.xmls2.nsg13_hv_nmos[ids]
 save @n.xdut.xswitches.xmls3.nsg13_hv_nmos[ids] @n.xdut.xswitches.xmls4.nsg13_hv_nmos[ids] @n.xdut.xswitches.xmls5.nsg13_hv_nmos[ids] @n.xdut.xswitches.xmls6.nsg13_hv_nmos[ids]
 save @n.xdut.xswitches.xmls7.nsg13_hv_nmos[ids] @n.xdut.xswitches.xmls8.nsg13_hv_nmos[ids] @n.xdut.xswitches.xmls9.nsg13_hv_nmos[ids] @n.xdut.xswitches.xmls10.nsg13_hv_nmos[ids]
-save @r.xdut.xswitches.xcd.r1[i] @n.xdut.xpump.xmb4.nsg13_hv_pmos[ids] @n.xdut.xpump.xmso.nsg13_hv_pmos[ids] @n.xdut.xpump.xms1p.nsg13_hv_pmos[ids]
-save @n.xdut.xpump.xms2p.nsg13_hv_pmos[ids] @n.xdut.xpump.xms3p.nsg13_hv_pmos[ids] @n.xdut.xpump.xms4p.nsg13_hv_pmos[ids] @n.xdut.xpump.xmk1p.nsg13_hv_pmos[ids]
-save @n.xdut.xpump.xmk2p.nsg13_hv_pmos[ids] @n.xdut.xpump.xmk3p.nsg13_hv_pmos[ids]
+save @r.xdut.xswitches.xcd.r1[i] @n.xdut.xpump.xmb4.nsg13_hv_pmos[ids] @n.xdut.xpump.xmf4.nsg13_hv_pmos[ids] @n.xdut.xpump.xmso.nsg13_hv_pmos[ids]
+save @n.xdut.xpump.xms1p.nsg13_hv_pmos[ids] @n.xdut.xpump.xms2p.nsg13_hv_pmos[ids] @n.xdut.xpump.xms3p.nsg13_hv_pmos[ids] @n.xdut.xpump.xms4p.nsg13_hv_pmos[ids]
+save @n.xdut.xpump.xmk1p.nsg13_hv_pmos[ids] @n.xdut.xpump.xmk2p.nsg13_hv_pmos[ids] @n.xdut.xpump.xmk3p.nsg13_hv_pmos[ids]
 save v(pgnd) v(pvin) v(sw) v(xdut.boot)
 .endc

@@ -57,3 +57,9 @@ Bhold_floor xdut.xcontroller.xramp.floor 0
 .include guess_1v0.sp
 .endif
 .include stage_guess.sp
+
+* Every node of the IP that sits at the same rail in both saved points (the logic, the enables, the
+* switches that are off and the current pump's start-up timer, done) is held there through the
+* operating point, so that the search keeps the logic in its clock-edge state. With node sets alone
+* it failed at some corners; make guess writes them too.
+.include rail_state.sp

@@ -1086,7 +1086,8 @@ Saved operating point that the sign-off could not start from
    sign-off on commit e0490e3 steady_150 at tt and 1.2 V then found no operating point by gmin or
    source stepping, while every load step and the other steady runs converged. The point saved one
    change earlier converges for every 1.2 V converter deck at every corner (each deck's operating
-   point and first nanosecond checked by hand), so it is the one committed.
+   point and first nanosecond checked by hand), so it was kept until make guess, with the rail
+   state, saved both points again (see "Regulating benches without an operating point").
 
 The step handed to the loop
 ---------------------------
@@ -1171,8 +1172,9 @@ Current pump not ready after enable
 
 The product wakes straight into full load, so a load step can come as soon as the output is within
 2% of its setting after EN. Figures here come from the wake bench and from the pump's bench from
-EN (``current_pump_wake_bench``), in runs Z1 to Z7 of the README. The fault stands: the replica
-described below mended it, and was withdrawn for the reason given last.
+EN (``current_pump_wake_bench``), in runs Z1 to Z9 of the README. The replica described below
+mends it; the regulating benches start from their operating point with it because the IP's nodes
+at a rail are held there through that point (last note).
 
 Gate capacitors charged by the 20 uA legs
    The pump's mirror gates sit on 94 pF (VBN) and 135 pF (VBP), which hold them while the drain
@@ -1183,13 +1185,13 @@ Gate capacitors charged by the 20 uA legs
    Z1, step 1004 ns after EN) the pumps traded pulses through the whole 200 mA plateau: ripple
    44.3 mV and 3 enable pulses in its last 400 ns, against 25 mV and none.
 
-   Commit c72782a added a replica of the two bias legs at 20 times (VBN) and 40 times (VBP) their
-   current, into diodes 20 and 40 times wider, so that it set the same gate voltages at the same
-   current density. For the first 1.3 us (tt) to 2.2 us (ss_cold) after EN it was switched onto VBN
-   and VBP. A timer (1.4 pF charged by about 2 uA from a VBN mirror) ended it, and its three
-   thresholds opened the VBP switch first, the VBN switch next, and stopped the replica's current
-   last, so that neither gate was left on a replica node that is collapsing. The source and sink
-   then delivered 95.5 to 98.5% of their current 1 us after EN at every corner (run Z3). In the wake
+   The fix (commit c72782a) is a replica of the two bias legs at 20 times (VBN) and 40 times (VBP)
+   their current, into diodes 20 and 40 times wider, so that it sets the same gate voltages at the
+   same current density. For the first 1.3 us (tt) to 2.2 us (ss_cold) after EN it is switched onto
+   VBN and VBP. A timer (1.4 pF discharged by about 2 uA from a VBN mirror) ends it, and its three
+   thresholds open the VBP switch first, the VBN switch next, and stop the replica's current last,
+   so that neither gate is left on a replica node that is collapsing. The source and sink then
+   delivered 95.5 to 98.5% of their current 1 us after EN at every corner (run Z3). In the wake
    bench at tt (run Z2) the step came 1014 ns after EN and gave 22.6 / 23.9 mV, recovery in 316 / 68
    ns, ripple 19.1 mV and no pump pulse in the last 400 ns of the plateau, and the clean-clone CI
    run (Z7) met every wake row at every corner: 17.0 to 40.3 mV, recovery within 317 ns, ripple 13.5
@@ -1220,16 +1222,32 @@ Wake trigger on the start-up's first pass
    the fast rise on its way to a 1.31 V overshoot, 400 ns after EN. The step now waits until the
    output has stayed within the band for 50 ns.
 
-Replica withdrawn: regulating benches without an operating point
+Regulating benches without an operating point
    In the clean-clone CI run of commit c72782a (run Z7) five regulating runs found no operating
    point: load_fall at tt and ff_cold at both phases, and steady_150 at ff_cold and 1.2 V. With the
    pump before the replica, the same 24 regulating decks of that run all converge, 22 of them
-   without gmin stepping. With the replica, the direct solution from the saved point fails in
-   most of them, and which ones then also fail gmin and source stepping changes with every variant
+   without gmin stepping. With the replica, the direct solution from the saved point failed in
+   most of them, and which ones then also failed gmin and source stepping changed with every variant
    tried: node sets or .ic on the replica's nine nodes (3 or 4 of 24 failed), pull-downs that hold
-   the replica's nodes at their rails once it is off (3 of 24), the feed-forward's stale saved
-   far nodes set to FB, itl1, gmin, rshunt and noopiter (3 to 10 of 24), and a saved point taken
-   afresh from a converged run. Since every regulating bench starts from an operating point, the
-   replica is withdrawn until those benches start robustly, and the wake and pump ready rows stand
-   in the open items with the figures of the pump without it.
+   the replica's nodes at their rails once it is off (3 of 24), the feed-forward's stale saved far
+   nodes set to FB, itl1, gmin, rshunt and noopiter (3 to 10 of 24), and a saved point taken afresh
+   from a converged run. Node sets alone were no cure even on the old pump: the 24 regulating decks
+   of the clean-clone CI run of commit d9f15da, each started from node sets at its own converged
+   point (from that run's logs), failed at ss_hot (2 of 24), while .ic at those same values
+   converged in all 24 with or without the replica (run Z9). The failing searches end with singular
+   matrices at internal nodes of the kit's OSDI resistors, whose models warn of voltages beyond
+   their vmax, and with NaN node voltages.
+
+   Commit c72782a's replica came back (the netlist is unchanged from that commit), and make guess
+   now also writes benches/rail_state.sp (scripts/rail_state.py): every node of the IP within 2 mV
+   of the same rail in both saved points, 202 nodes (the logic, the level shifters, the enables, the
+   off switches and the replica's timer, done), which operating_point.sp holds there with .ic
+   through the operating point. An .ic lets go as the transient begins. Of the 202 nodes, only
+   boot_driver's GX (between two NMOS of a stack in the SW domain) sits off its rail in any of the
+   24 points of that d9f15da run, by at most 2.3 mV. With the replica, the new saved points and the
+   rail state, all 24 regulating decks of that d9f15da run find their operating point without gmin
+   stepping (run Z9), against 19 of 24 with the replica and the old start. Generated from the
+   points of both settings, the rail state leaves out what VSEL moves: a first cut taken from the
+   1.2 V point alone held VSEL_H high and the compensator's R3 at 1.2 V, and the 1.0 V point saved
+   with it then sat at 1.2 V.
 

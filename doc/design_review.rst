@@ -346,8 +346,8 @@ that is not built yet, and the part stands in signoff/pending.
      - second_excursion_ratio_rise and _fall at every corner and both phases, the peak-deviation
        rows counting either sign, make load-steps at four phases, and loop_crossover by hand (here).
    * - R49
-     - A step soon after EN met the pump's gates charging from 20 uA legs; the pumps then traded
+     - A step soon after EN met the pump's gates charging from 20 uA legs; the pumps traded
        pulses.
      - serious
-     - To come: a replica mended it but broke the regulating benches' operating points.
-     - wake and pump ready rows (here, open).
+     - Here: a bias-leg replica drives both gates until its timer ends.
+     - pump ready rows in CI; wake rows by hand.

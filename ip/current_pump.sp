@@ -1,5 +1,5 @@
 * current_pump: switched 150 mA source and sink into PUMP
-.subckt current_pump SRC_EN_H SNK_EN_H CLK_OK IB PUMP AVIN AGND PVIN PGND
+.subckt current_pump SRC_EN_H SNK_EN_H CLK_OK EN_H IB PUMP AVIN AGND PVIN PGND
 
 * bias legs, 10 uA in, 20 uA in each leg
 XMB0 IB IB AVIN AVIN sg13_hv_pmos w=4u l=1u ng=1
@@ -7,6 +7,36 @@ XMB1 VBN IB AVIN AVIN sg13_hv_pmos w=8u l=1u ng=2 ; 20 uA
 XMB2 VBN VBN PGND PGND sg13_hv_nmos w=1u l=0.6u
 XMB3 VBP VBN PGND PGND sg13_hv_nmos w=1u l=0.6u ; 20 uA
 XMB4 VBP VBP PVIN PVIN sg13_hv_pmos w=1u l=0.5u
+
+* start-up replica
+* From enable, the 20 uA legs would take microseconds to charge the gate capacitors. A replica
+* at 20 and 40 times their current density sets the same gate voltages and is switched onto
+* VBN and VBP for the first 1.3 to 2.2 us, so that the pump is ready before the output is.
+XMF1 F1 IB AVIN AVIN sg13_hv_pmos w=160u l=1u ng=40 ; 20 x XMB1, 400 uA
+* Cut off in power-down, so that XMF1's leakage into VBN is not mirrored from PVIN by XMF3.
+XMFE F2 ENB F1 AVIN sg13_hv_pmos w=40u l=0.5u ng=4
+XMF1S VBNF TBB F2 AVIN sg13_hv_pmos w=40u l=0.5u ng=4 ; both wide, so XMF1 keeps its headroom at ss_hot
+XMF2 VBNF VBNF PGND PGND sg13_hv_nmos w=20u l=0.6u ng=20 ; 20 x XMB2
+XMF3 VBPF VBNF PGND PGND sg13_hv_nmos w=40u l=0.6u ng=40 ; 40 x XMB3, 800 uA
+XMF4 VBPF VBPF PVIN PVIN sg13_hv_pmos w=40u l=0.5u ng=40 ; 40 x XMB4
+XMCN VBN TB VBNF AGND sg13_hv_nmos w=10u l=0.6u ng=2
+* Its own well on VBPF: with the well on PVIN the body effect leaves it too weak to pull VBP to
+* VBPF at ss_hot, and on VBP the drain diode forward-biases once the replica is off.
+XMCP VBP TBA VBPF VBPF sg13_hv_pmos w=80u l=0.5u ng=8 ; VBP within 5 mV of VBPF at 1 us, ss_hot
+
+* start-up timer
+* TB is held at AVIN in power-down and falls once VBN is up. XMCP opens first (TBA), XMCN as TB
+* passes about 1.9 V, and the replica's current stops last (TBB), so neither gate is left on a
+* replica node that is collapsing.
+XMEP ENB EN_H AVIN AVIN sg13_hv_pmos w=1u l=0.5u ; minimum logic
+XMEN ENB EN_H AGND AGND sg13_hv_nmos w=0.5u l=0.6u
+XMTU TB EN_H AVIN AVIN sg13_hv_pmos w=1u l=0.5u ; minimum logic
+XMTD TB VBN AGND AGND sg13_hv_nmos w=1u l=6u ; about 2 uA
+XCT TB AGND cap_cmim w=30u l=30u ; 1.4 pF
+XMAP TBA TB AVIN AVIN sg13_hv_pmos w=4u l=0.5u ; high threshold, XMCP opens first
+XMAN TBA TB AGND AGND sg13_hv_nmos w=0.5u l=4u
+XMBP TBB TB AVIN AVIN sg13_hv_pmos w=1u l=0.5u ; minimum logic
+XMBN TBB TB AGND AGND sg13_hv_nmos w=0.5u l=0.6u
 
 * The drain switches swing the mirror drains by 1 to 2 V when they close, and
 * the gate-drain charge of the wide mirrors would move their gates. These

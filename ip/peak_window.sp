@@ -14,7 +14,7 @@ Xcontroller VOUT_S VBG CLK EN VSEL POR_N CLK_H PWM EN_H BIAS_OK CLK_OK READY SRC
 Xdriver CLK_H PWM EN_H READY SW HS_ON LS_ON NG AVIN AGND PVIN PGND dead_time_driver
 Xboot HS_ON LS_ON SW BOOT HG AVIN AGND PVIN PGND boot_driver
 Xswitches HG NG SW BOOT PVIN PGND power_switches
-Xpump SRC_EN_H SNK_EN_H CLK_OK IB_PUMP PUMP AVIN AGND PVIN PGND current_pump
+Xpump SRC_EN_H SNK_EN_H CLK_OK EN_H IB_PUMP PUMP AVIN AGND PVIN PGND current_pump
 
 * AVIN and VDDL each reach the die through 2 nH; without their own capacitance they ring at GHz
 Xavin_decap AVIN AGND rail_decoupling banks=2

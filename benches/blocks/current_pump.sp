@@ -28,7 +28,7 @@ RSNK snks SNK 100
 VCOK coks 0 {vdd}
 RCOK coks COK 100
 
-XPUMP SRC SNK COK IB PUMP AVIN 0 PVIN PGND current_pump
+XPUMP SRC SNK COK COK IB PUMP AVIN 0 PVIN PGND current_pump
 
 * output: 1 nH to VOUT, held at 1.2 V by 1 uF
 LO PUMP VOUT 1n

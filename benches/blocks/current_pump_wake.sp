@@ -22,7 +22,7 @@ CDV PVIN PGND 5n
 
 * the bias block's other outputs sink from AVIN, as their consumers' diodes hold them near it
 XBIAS EN_H BIAS_OK AVIN AVIN AVIN AVIN IB AVIN AVIN 0 bias
-XPUMP SRC SNK COK IB PUMP AVIN 0 PVIN PGND current_pump
+XPUMP SRC SNK COK EN_H IB PUMP AVIN 0 PVIN PGND current_pump
 
 * output: 1 nH into the bench's 1.2 V node
 LO PUMP IP 1n

@@ -18,12 +18,12 @@ both pumps off, holds the soft-start tracking and the compensator at reset, and 
 logic whenever no clock edge has come for about 50 ns, and until the bias is ready.
 
 The current pump mirrors 20 uA bias legs 7500 times, and its mirror gates sit on 94 pF and 135 pF
-so that the drain switches do not kick them. After EN those legs alone charge the gates, so for
-microseconds the pump delivers almost nothing, and a load step soon after EN sets the pumps trading
-pulses (`signoff/pending`, wake and pump ready rows). The wake bench shows it: the converter starts
-from rest with AGND on a 1 nH bondwire, the load steps from 20 to 200 mA once the output has stayed
-within 2% of its setting for 50 ns, and steps back 700 ns later. A start-up replica that mends it
-was built and withdrawn (design notes, "Replica withdrawn").
+so that the drain switches do not kick them. Those legs alone would take microseconds after EN to
+charge the gates, so a replica of both legs at 20 and 40 times their current drives the gates from
+EN until a timer ends it 1.3 to 2.2 us later, and the pump is ready by the time the output has come
+within 2% of its setting. The wake bench shows it: the converter starts from rest with AGND on a
+1 nH bondwire, the load steps from 20 to 200 mA once the output has stayed within 2% of its setting
+for 50 ns, and steps back 700 ns later.
 
 The power stage has an sg13_hv NMOS high side in an isolated p-well on a boot rail: dead_time_driver
 (PWM latch, blanking, start flag and the low side released by the SW edge, 61 devices), boot_driver
@@ -90,10 +90,10 @@ reason in `signoff/pending`.
 | Efficiency at 150 mA, 1.0 / 1.2 V | at least 65% at 1.2 V (72% stretch) | 58.9 / 62.0%, unmet | 60.1 / 63.0%, unmet | 63.8 / 66.8% | 53.7 / 57.2%, unmet |
 | Controller current from AVIN | at most 2 mA, at tt | 1.99 mA | | | |
 | Power-down current at 85 C, clock stopped / running | at most 2 uA | 0.614 / 0.614 uA (2) | 0.425 / 0.425 uA | 0.425 / 0.425 uA | 1.576 / 1.577 uA |
-| Wake from rest, peak deviation, 20 to 200 mA / back (5) | at most 50 mV | 29.9 / 29.2 mV | | | |
-| Wake, recovery to 12 mV, rise / fall | at most 800 ns | 418 / 67 ns | | | |
-| Wake, ripple and pump pulses over the plateau's last 400 ns | at most 25 mV, none | 44.3 mV, 3 pulses, unmet | | | |
-| Pump current 1 us after EN against the settled pump, source / sink (6) | at least 90% (project) | 0.0002 / 0.007%, unmet | 0.0002 / 0.006%, unmet | 0.002 / 0%, unmet | 0.001 / 1.3%, unmet |
+| Wake from rest, peak deviation, 20 to 200 mA / back (5) | at most 50 mV | 22.6 / 23.9 mV | 17.0 / 17.7 mV | 23.8 / 23.0 mV | 40.3 / 23.0 mV |
+| Wake, recovery to 12 mV, rise / fall | at most 800 ns | 316 / 68 ns | 309 / 139 ns | 307 / 68 ns | 161 / 46 ns |
+| Wake, ripple and pump pulses over the plateau's last 400 ns | at most 25 mV, none | 19.0 mV, none | 18.3 mV, none | 18.1 mV, none | 13.5 mV, none |
+| Pump current 1 us after EN against the settled pump, source / sink (6) | at least 90% (project) | 95.5 to 98.5% at every corner | | | |
 | Bias start-up | at most 200 ns | within the row, 64.6 ns at the worst corner | | | |
 | Reset test in Icarus | 0 unknown outputs | 0 | | | |
 | Ripple, pump pulses at 200 mA, start-up, loop | | by hand at tt, below (3) | | | |
@@ -107,9 +107,10 @@ reason in `signoff/pending`.
    about 0.6 s of CPU per simulated ns the whole set does not fit CI's time. They run by hand
    through `sim/by_hand.toml`.
 4. Not built yet; see `signoff/pending`.
-5. By hand at tt (run Z1), without mismatch; not run in CI, like the other long converter runs.
-6. From run Z3, the pump's bench from EN; 0% stands for a sink current that is still slightly
-   negative at ss_cold.
+5. By hand, at tt in run Z8 and at the other corners in run Z6, without mismatch; not run in CI,
+   like the other long converter runs.
+6. From run Z7, the pump's bench from EN (`current_pump_wake_bench`), on the pump's netlist as
+   committed.
 
 Each step is now one droop and a short recovery. On the rising step at tt (phase 0) the first droop
 of the cycle-averaged output is 18.6 mV, 18 ns after the step, the source pump fires for 10 ns, and
@@ -126,8 +127,9 @@ of 290.6 mW in, filter 22.1 mW, high side 18.4 mW and low side 12.8 mW in their 
 292.2 mW (+0.54%). The drivers are counted by what they draw from their rail, because the charge lost
 in the gate resistance of the devices they drive shows in no device current.
 
-In the wake run at tt (run Z1) the step came 1004 ns after EN. The pumps then traded pulses
-through the whole 200 mA plateau, which the specification's ripple and pump rows forbid.
+In the wake run at tt (run Z8) the output had stayed within 2% for 50 ns, and the step came,
+1013.5 ns after EN; at the other corners 873 ns (ff_cold) to 1393 ns (ss_cold) after EN (run Z6).
+No pump fires over the plateau's last 400 ns at any corner.
 
 The power-down figures come from a real operating point of the disabled converter. Its boot rail is
 tied to PVIN by a small PMOS gated by HG, and at the ss corners the bench gives every node 10 Gohm
@@ -229,6 +231,13 @@ Runs:
 - Z7: the clean-clone CI run of commit c72782a (`bash .ci/run` with an empty HOME and CI=true,
   00:47 to 01:54 on 2026-12-25), and its regulating runs' operating points retried with the
   variants named in the design notes.
+- Z8: `signoff sim sim/by_hand.toml wake --corner tt` in the working tree of the commit that
+  brought the replica back with the rail state, 2026-12-25 (the pump's netlist is commit
+  c72782a's, as in runs Z6 and Z7).
+- Z9: the operating points alone (each deck's transient cut to 0.5 ns, ngspice by hand) of the 24
+  regulating decks of the clean-clone CI run of commit d9f15da: with the pump of that commit; with
+  node sets or .ic at each deck's own point from that run's log; with the replica; and with the
+  replica, the saved points and the rail state of the working tree, 2026-12-25.
 
 ## Getting started
 
@@ -248,13 +257,13 @@ the netlists and the logic, and then `signoff run signoff/peak_window.toml`. Oth
 | `make load-steps` | load_rise and load_fall at tt at clock phases 0, 2.5, 5 and 7.5 ns, eight runs at once, in `build/signoff/load_steps_tt` |
 | `make starts` | steady runs of 300 ns at every corner, both settings, 20 and 200 mA, and a fit over the load of the state at their last clock edges into `benches/starts.sp`, which every regulating bench starts from; about 10 minutes on 8 cores; run it after each change of the converter's netlist, and again while it reports a run that has not settled |
 | `make speed` | 200 ns of steady_150 at tt, and the CPU seconds per simulated ns from ngspice's own account |
-| `make guess` | saves the operating point of the last `make speed` run into `benches/guess.sp` (1.2 V) and that of `benches/point_1v0.sp` into `benches/guess_1v0.sp` (1.0 V), which the regulating benches start from; run it after each change of the converter's netlist |
+| `make guess` | saves the operating point of the last `make speed` run into `benches/guess.sp` (1.2 V) and that of `benches/point_1v0.sp` into `benches/guess_1v0.sp` (1.0 V), which the regulating benches start from, and the IP's nodes at the same rail in both into `benches/rail_state.sp`, which those benches hold there through their operating point; run it after each change of the converter's netlist |
 | `make modes` | the mode changes at tt (VSEL both ways, EN low and high under load, the clock late and paused), each in `build/modes/<run>` with its figures in `figures.txt`, failures too |
 | `make losses` | writes `benches/losses_save.sp` and `benches/losses_let.sp`, the power stage's loss groups that every converter deck saves, from the netlists; a unit test fails while they are stale |
 | `make blocks` | every block bench at tt, by hand, in `build/blocks` |
 
 `sim/by_hand.toml` adds the converter benches that CI does not run yet (steady_200, startup,
-startup_prebias, loop_gain) and the mode changes, for `signoff sim sim/by_hand.toml BENCH --corner tt`.
+startup_prebias, wake, loop_gain) and the mode changes, for `signoff sim sim/by_hand.toml BENCH --corner tt`.
 
 ## Sign-off
 
@@ -271,9 +280,9 @@ project's own rows.
 |---|---|
 | `ip/` | One SPICE subcircuit per block, and the levels above (window_adc, controller, peak_window) |
 | `rtl/` | pump_control in SystemVerilog |
-| `benches/` | Converter testbenches, with the board and package in `board.sp`, the start at a steady cycle in `operating_point.sp` with each corner's values in `starts.sp` (generated by `make starts`), and the simulator settings in `solver.sp` |
+| `benches/` | Converter testbenches, with the board and package in `board.sp`, the start at a steady cycle in `operating_point.sp` with each corner's values in `starts.sp` (generated by `make starts`) and the saved points and rail state that `make guess` writes, and the simulator settings in `solver.sp` |
 | `benches/blocks/` | A short testbench per block |
-| `scripts/` | Figures from the converter waveforms, synthesis, and the gate-level netlist in SPICE |
+| `scripts/` | Figures from the converter waveforms, the start values and rail state of the regulating benches, the loss groups, synthesis, and the gate-level netlist in SPICE |
 | `tests/` | Tests of the measurement scripts, the netlists' names and the logic; their inputs in `tests/cases/` |
 | `doc/` | Design review and design notes |
 | `signoff/` | Sign-off configuration, locked limits and the open items |
@@ -283,11 +292,11 @@ project's own rows.
 
 A converter run costs its device count times its time points times its Newton iterations, and every
 device is evaluated at every iteration. `make speed` runs 200 ns of steady_150 at tt and prints
-ngspice's own CPU time per simulated ns: 0.577 s on 2026-12-24 with the repaired stage and gear at
-reltol 2e-3, with other runs on the 8-core machine, against the 0.3 s that the run-cost budget asks
-(`run_cost` in `signoff/pending`). Counted from the netlists, the IP has 469 kit devices below
-peak_window (controller 290, dead_time_driver 61, boot_driver 58, power_switches 23) against the
-plan's 350. The CPU time of each converter bench at tt in run S, with eight runs on the machine:
+ngspice's own CPU time per simulated ns: 0.611 s on 2026-12-25 with the current pump's start-up
+replica and gear at reltol 2e-3, with one other run on the 8-core machine, against the 0.3 s that
+the run-cost budget asks (`run_cost` in `signoff/pending`). Counted from the netlists, the IP has
+486 kit devices below peak_window (controller 290, dead_time_driver 61, boot_driver 58,
+current_pump 50, power_switches 23) against the plan's 350. The CPU time of each converter bench at tt in run S, with eight runs on the machine:
 
 | Bench | Simulated | CPU at tt |
 |---|---|---|
