@@ -1172,7 +1172,7 @@ Current pump not ready after enable
 
 The product wakes straight into full load, so a load step can come as soon as the output is within
 2% of its setting after EN. Figures here come from the wake bench and from the pump's bench from
-EN (``current_pump_wake_bench``), in runs Z1 to Z9 of the README. The replica described below
+EN (``current_pump_wake_bench``), in runs Z1 to Z10 of the README. The replica described below
 mends it; the regulating benches start from their operating point with it because the IP's nodes
 at a rail are held there through that point (last note).
 
@@ -1246,8 +1246,9 @@ Regulating benches without an operating point
    boot_driver's GX (between two NMOS of a stack in the SW domain) sits off its rail in any of the
    24 points of that d9f15da run, by at most 2.3 mV. With the replica, the new saved points and the
    rail state, all 24 regulating decks of that d9f15da run find their operating point without gmin
-   stepping (run Z9), against 19 of 24 with the replica and the old start. Generated from the
-   points of both settings, the rail state leaves out what VSEL moves: a first cut taken from the
-   1.2 V point alone held VSEL_H high and the compensator's R3 at 1.2 V, and the 1.0 V point saved
-   with it then sat at 1.2 V.
+   stepping (run Z9), against 19 of 24 with the replica and the old start, and so do the 24 of
+   the clean-clone CI run of commit 5ff6b5b (run Z10). Generated from the points of both settings,
+   the rail state leaves out what VSEL moves: a first cut taken from the 1.2 V point alone held
+   VSEL_H high and the compensator's R3 at 1.2 V, and the 1.0 V point saved with it then sat at
+   1.2 V.
 

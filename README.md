@@ -93,7 +93,7 @@ reason in `signoff/pending`.
 | Wake from rest, peak deviation, 20 to 200 mA / back (5) | at most 50 mV | 22.6 / 23.9 mV | 17.0 / 17.7 mV | 23.8 / 23.0 mV | 40.3 / 23.0 mV |
 | Wake, recovery to 12 mV, rise / fall | at most 800 ns | 316 / 68 ns | 309 / 139 ns | 307 / 68 ns | 161 / 46 ns |
 | Wake, ripple and pump pulses over the plateau's last 400 ns | at most 25 mV, none | 19.0 mV, none | 18.3 mV, none | 18.1 mV, none | 13.5 mV, none |
-| Pump current 1 us after EN against the settled pump, source / sink (6) | at least 90% (project) | 95.5 to 98.5% at every corner | | | |
+| Pump current 1 us after EN against the settled pump, source / sink (6) | at least 90% (project) | 98.5 / 98.2% | 98.1 / 98.3% | 98.0 / 97.5% | 97.7 / 95.5% |
 | Bias start-up | at most 200 ns | within the row, 64.6 ns at the worst corner | | | |
 | Reset test in Icarus | 0 unknown outputs | 0 | | | |
 | Ripple, pump pulses at 200 mA, start-up, loop | | by hand at tt, below (3) | | | |
@@ -109,8 +109,8 @@ reason in `signoff/pending`.
 4. Not built yet; see `signoff/pending`.
 5. By hand, at tt in run Z8 and at the other corners in run Z6, without mismatch; not run in CI,
    like the other long converter runs.
-6. From run Z7, the pump's bench from EN (`current_pump_wake_bench`), on the pump's netlist as
-   committed.
+6. From run Z10, the pump's bench from EN (`current_pump_wake_bench`), which also prints both
+   currents 2 us after EN.
 
 Each step is now one droop and a short recovery. On the rising step at tt (phase 0) the first droop
 of the cycle-averaged output is 18.6 mV, 18 ns after the step, the source pump fires for 10 ns, and
@@ -238,6 +238,8 @@ Runs:
   regulating decks of the clean-clone CI run of commit d9f15da: with the pump of that commit; with
   node sets or .ic at each deck's own point from that run's log; with the replica; and with the
   replica, the saved points and the rail state of the working tree, 2026-12-25.
+- Z10: the clean-clone CI run of commit 5ff6b5b (`bash .ci/run` with an empty HOME and CI=true,
+  05:02 to 05:50 on 2026-12-25).
 
 ## Getting started
 
@@ -308,10 +310,8 @@ current_pump 50, power_switches 23) against the plan's 350. The CPU time of each
 
 The whole CI run's wall time is printed at its end by `.ci/run` (`CI wall time`) when the
 sign-off passes or is open. Run S, the same sign-off without the unit tests, took 37 minutes of wall
-time on the 8-core machine, and run U 34 minutes. The clean-clone CI run of commit d9f15da on
-2026-12-25 (`bash .ci/run` with an empty HOME and CI=true, 02:32 to 03:15) ended SIGNOFF OPEN with
-53 of 92 items passed, every failing item in `signoff/pending`, and a CI wall time of 2557 s. No
-converter run timed out or stopped. With the wake bench in CI (run Z7, commit c72782a) the sign-off
-alone took 3977 s. The commit after d9f15da changes only how figures.py groups the wake's figures
-(the same 24 figures from the ff_cold wake waveforms of run Z6, compared before and after) and
-one row's description, and CI has not been run on it.
+time on the 8-core machine, and run U 34 minutes. The clean-clone CI run of commit 5ff6b5b (run Z10)
+ended SIGNOFF OPEN with 55 of 92 items passed, every failing item in `signoff/pending`, and a CI
+wall time of 2831 s; all 24 regulating runs found their operating point without gmin stepping, and
+no converter run timed out or stopped. With the wake bench in CI (run Z7, commit c72782a) the
+sign-off alone took 3977 s, which is why the wake runs by hand.
