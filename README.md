@@ -89,7 +89,7 @@ reason in `signoff/pending`.
 | Drift across the steady window, 1.0 / 1.2 V | ±2 mV (project) | 0.67 / 0.88 mV | 0.98 / 1.08 mV | 0.57 / 0.66 mV | 0.56 / 0.69 mV |
 | Efficiency at 150 mA, 1.0 / 1.2 V | at least 65% at 1.2 V (72% stretch) | 58.9 / 62.0%, unmet | 60.1 / 63.0%, unmet | 63.8 / 66.8% | 53.7 / 57.2%, unmet |
 | Controller current from AVIN | at most 2 mA, at tt | 1.99 mA | | | |
-| Power-down current at 85 C, clock stopped / running | at most 2 uA | 0.614 / 0.614 uA (2) | 0.425 / 0.425 uA | 0.425 / 0.425 uA | 1.576 / 1.577 uA |
+| Power-down current at 85 C, clock stopped / running | at most 2 uA | 0.638 / 0.638 uA (2) | 0.445 / 0.445 uA | 0.445 / 0.445 uA | 1.606 / 1.607 uA |
 | Wake from rest, peak deviation, 20 to 200 mA / back (5) | at most 50 mV | 22.6 / 23.9 mV | 17.0 / 17.7 mV | 23.8 / 23.0 mV | 40.3 / 23.0 mV |
 | Wake, recovery to 12 mV, rise / fall | at most 800 ns | 316 / 68 ns | 309 / 139 ns | 307 / 68 ns | 161 / 46 ns |
 | Wake, ripple and pump pulses over the plateau's last 400 ns | at most 25 mV, none | 19.0 mV, none | 18.3 mV, none | 18.1 mV, none | 13.5 mV, none |
@@ -101,8 +101,9 @@ reason in `signoff/pending`.
 
 1. From run V, load_fall at ss_cold on the final start rule, since in run U that run found no
    operating point.
-2. From run W2. In run U power_down found no operating point at tt after the feed-forward's new
-   topology; the final commit gives FB and the feed-forward's far nodes node sets in power_down.
+2. From run Z10, with the current pump's start-up replica, whose leg a PMOS cuts off in
+   power-down. In run U power_down found no operating point at tt after the feed-forward's new
+   topology; FB and the feed-forward's far nodes now have node sets in power_down.
 3. steady_200 (with mismatch), startup, startup_prebias and loop_gain are not run in CI, because at
    about 0.6 s of CPU per simulated ns the whole set does not fit CI's time. They run by hand
    through `sim/by_hand.toml`.
@@ -134,7 +135,7 @@ No pump fires over the plateau's last 400 ns at any corner.
 The power-down figures come from a real operating point of the disabled converter. Its boot rail is
 tied to PVIN by a small PMOS gated by HG, and at the ss corners the bench gives every node 10 Gohm
 to ground and the junctions 1e-10 S, without which the operating point fails. Both can only add to
-the figure. At ff_cold 1.03 uA of the 1.58 uA is the pump logic's cells on VDDL.
+the figure. At ff_cold 1.03 uA of the 1.61 uA is the pump logic's cells on VDDL (run Z10).
 
 The benches that CI does not run yet, by hand at tt (run X, and Y for ss_hot):
 
@@ -298,7 +299,8 @@ ngspice's own CPU time per simulated ns: 0.611 s on 2026-12-25 with the current 
 replica and gear at reltol 2e-3, with one other run on the 8-core machine, against the 0.3 s that
 the run-cost budget asks (`run_cost` in `signoff/pending`). Counted from the netlists, the IP has
 486 kit devices below peak_window (controller 290, dead_time_driver 61, boot_driver 58,
-current_pump 50, power_switches 23) against the plan's 350. The CPU time of each converter bench at tt in run S, with eight runs on the machine:
+current_pump 50, power_switches 23) against the plan's 350. The CPU time of each converter bench
+at tt in run S, with eight runs on the machine:
 
 | Bench | Simulated | CPU at tt |
 |---|---|---|
